@@ -9,7 +9,7 @@ LEAVES := comparator diffstage rectifier dac bias
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 COSIM := $(BUILD)/cosim/search_cosim.so
 
-.PHONY: all netlists cosim cosim-check cosim-smoke test calibrate clean
+.PHONY: all netlists cosim cosim-check cosim-smoke test calibrate convergence clean
 
 all: netlists cosim
 
@@ -65,6 +65,11 @@ calibrate: all
 # the project's own tests: measurement code, the logic's self-check, the co-simulation
 test: cosim-check cosim-smoke
 	python3 -m pytest -q tests
+
+# the decision bench at the configuration's settings and tightened by ten, three corners (about
+# an hour on one core; not part of CI, recorded in doc/failures.md)
+convergence: all
+	python3 benches/convergence.py tt ss_cold ff_hot
 
 clean:
 	rm -rf $(BUILD)

@@ -20,9 +20,15 @@
 *                    the channel input (v(f) - v(t)) at the end of its track window
 *   margin_mv        least signed rd_a - rd_b over the cases (rd_b at the end of auto-zero,
 *                    rd_a at the strobe), positive when the held values lean the right way
+*   case1_mv ...     that signed rd_a - rd_b for each case, in the order listed above
 *   stage_offset_mv  the difference stage's output offset, (vop - vom) crossed plus straight,
 *                    halved, in the first sign frame
 *   sign_wrong       sign frames whose q_sign is not the sign of F - T
+*   stale_sign       cases with a "before" F - T near +-100 mV whose sgn_b, while Cb tracks, is
+*                    not its sign (the case order keeps it so)
+*   cross_sign_wrong the same for the cases across zero, whose 1 mV "before" value takes its
+*                    sign from the sign comparator's reading of the frame before; a wrong one
+*                    holds -1 mV on Cb and adds 2 mV to that case's held difference
 
 .include $ROOT/spice/nevtrim_core.spice
 .include $ROOT/spice/search_bridge.spice
@@ -65,11 +71,9 @@ xdut vdd 0 f t h0 h1 h2 h3 h4 h5 h6 h7 sgn_b sign_frame q_sign q_dec nevtrim_dec
 xlogic vddl 0 clk rst_n start q_dec q_sign code4 code3 code2 code1 code0
 + h0 h1 h2 h3 h4 h5 h6 h7 sgn_b busy done at_limit sign_frame search_bridge
 
-* rshunt: a 1 TOhm path from every node, which moves a held node by under 1 uV in a frame, lets
-* Newton converge where a node floats between two open switches (five times fewer iterations)
-.options klu rshunt=1e12
+.options klu
 .tran 5n 4430n
-.save v(f) v(t) v(q_dec) v(q_sign) v(h7) v(vdd) v(xdut.rd_b) v(xdut.rd_a) v(xdut.vop) v(xdut.vom)
+.save v(f) v(t) v(q_dec) v(q_sign) v(sgn_b) v(h7) v(vdd) v(xdut.rd_b) v(xdut.rd_a) v(xdut.vop) v(xdut.vom)
 
 .control
 run
@@ -79,6 +83,8 @@ meas tran vddv find v(vdd) at=100n
 compose starts values 625e-9 1025e-9 1425e-9 1825e-9 2825e-9 3225e-9 3625e-9 4025e-9
 compose expect values 1 0 0 1 1 0 0 1
 let wrong = 0
+let stale_sign = 0
+let cross_sign_wrong = 0
 let min_change_mv = 1e3
 let margin_mv = 1e3
 let i = 0
@@ -93,17 +99,22 @@ while i < 8
   meas tran q find v(q_dec) at=$&tq
   meas tran hv find v(h7) at=$&th
   meas tran eb find eft at=$&tb
+  meas tran sb find v(sgn_b) at=$&tb
   meas tran ea find eft at=$&ta
   meas tran rb find v(xdut.rd_b) at=$&tz
   meas tran ra find v(xdut.rd_a) at=$&ts
   let said = q gt vddv/2
   let ran = hv gt vddv/2
   let wrong = wrong + ((said ne expect[i]) or (ran eq 0))
+  let turned = (sb gt vddv/2) ne (eb gt 0)
+  let stale_sign = stale_sign + (turned and (abs(eb) gt 50m))
+  let cross_sign_wrong = cross_sign_wrong + (turned and (abs(eb) lt 50m))
   let change = 1e3*abs(abs(ea) - abs(eb))
   let min_change_mv = (min_change_mv + change - abs(min_change_mv - change))/2
   let lean = 1e3*(ra - rb)*(2*expect[i] - 1)
   let margin_mv = (margin_mv + lean - abs(margin_mv - lean))/2
   let i = i + 1
+  let case{$&i}_mv = lean
 end
 meas tran dx find dvo at=374e-9
 meas tran ds find dvo at=424e-9
@@ -111,7 +122,8 @@ let stage_offset_mv = 1e3*(dx + ds)/2
 meas tran qs1 find v(q_sign) at=470e-9
 meas tran qs2 find v(q_sign) at=2670e-9
 let sign_wrong = (qs1 lt vddv/2) + (qs2 gt vddv/2)
-print wrong min_change_mv margin_mv stage_offset_mv sign_wrong
+print wrong min_change_mv margin_mv stage_offset_mv sign_wrong stale_sign cross_sign_wrong
+print case1_mv case2_mv case3_mv case4_mv case5_mv case6_mv case7_mv case8_mv
 .endc
 
 .end

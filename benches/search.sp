@@ -3,7 +3,8 @@
 * Holds nevtrim_core (decision core and trim dac) and the search logic. Bench sensor:
 * F = T + offset + trim - VDD/2 through 1 kOhm and a 20 MHz pole, T = VDD/2 through 1 kOhm,
 * the dac's trim node loaded with 0.2 pF. The logic leaves reset at the operating point
-* and launches at the rising edge at 225 ns; frames are 400 ns. The deck writes the run out
+* and launches at the rising edge at 225 ns; frames are 400 ns. The run stops 300 ns after done
+* rises (or at 10.3 us, 25 frames after launch, when it never does). The deck writes the run out
 * and search_check.py (nevtrim/search.py) prints:
 *   code_error_lsb   |final code - the code that minimises |F-T||, from the code pins just
 *                    after done rises; the best code is that of the ideal ratiometric dac
@@ -44,16 +45,21 @@ xdut vdd 0 f t trim code4 code3 code2 code1 code0 h0 h1 h2 h3 h4 h5 h6 h7 sgn_b 
 xlogic vddl 0 clk rst_n start q_dec q_sign code4 code3 code2 code1 code0
 + h0 h1 h2 h3 h4 h5 h6 h7 sgn_b busy done at_limit sign_frame search_bridge
 
-* rshunt: a 1 TOhm path from every node, which moves a held node by under 1 uV in a frame, lets
-* Newton converge where a node floats between two open switches (five times fewer iterations)
-.options klu rshunt=1e12
+.options klu
 .tran 5n 10300n
 .save v(vdd) i(vdd) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(f) v(t)
 + v(xdut.xdecision.vop) v(xdut.xdecision.rd_b) v(xdut.xdecision.rd_a)
 
 .control
+* done is high from its edge on; the dac and the sensor settle within the 300 ns after it
+stop when v(done) > 0.8
 run
-linearize
+let tdone = time[length(time) - 1] + 300e-9
+if tdone < 10.3e-6
+  delete all
+  stop when time > $&tdone
+  resume
+end
 wrdata search_run.txt v(vdd) i(vdd) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(f) v(t) v(xdut.xdecision.vop) v(xdut.xdecision.rd_b) v(xdut.xdecision.rd_a)
 .endc
 

@@ -8,7 +8,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from nevtrim.search import code_error, code_from_pins, comparator_inputs, decisions, rising  # noqa: E402
+from nevtrim.search import code_error, code_from_pins, comparator_inputs, decisions, rising, time_mean  # noqa: E402
 
 NAMES = ["vdd", "idd", "done", "code4", "code3", "code2", "code1", "code0", "f", "t", "vop", "rd_b", "rd_a"]
 LAUNCH = 225e-9
@@ -18,8 +18,10 @@ def main():
     table = numpy.loadtxt(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "search_run.txt")
     if table.ndim != 2 or table.shape[1] != 2 * len(NAMES):
         sys.exit(f"search_run.txt has {table.shape} columns, not time and value for {len(NAMES)} vectors")
-    time = table[:, 0]
-    wave = {name: table[:, 2 * k + 1] for k, name in enumerate(NAMES)}
+    # the raw time points; where ngspice stopped and resumed, a time point can repeat: keep its last
+    keep = numpy.concatenate((numpy.diff(table[:, 0]) != 0, [True]))
+    time = table[keep, 0]
+    wave = {name: table[keep, 2 * k + 1] for k, name in enumerate(NAMES)}
     vdd = float(numpy.median(wave["vdd"]))
     offset = float(os.environ["SIGNOFF_OFFSET_MV"]) * 1e-3
 
@@ -35,8 +37,7 @@ def main():
     print(f"final_code = {final}")
     print(f"code_error_lsb = {code_error(final, offset, vdd)}")
     print(f"final_error_mv = {(wave['f'][-1] - wave['t'][-1]) * 1e3:.4f}")
-    busy = (time >= LAUNCH) & (time <= done)
-    print(f"idd_ua = {-numpy.mean(wave['idd'][busy]) * 1e6:.4f}")
+    print(f"idd_ua = {-time_mean(time, wave['idd'], LAUNCH, done) * 1e6:.4f}")
     inputs = comparator_inputs(time, wave["vop"], wave["rd_b"], wave["rd_a"], LAUNCH, done)
     print(f"cm_min_v = {min(inputs):.5f}")
     print(f"cm_max_v = {max(inputs):.5f}")

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked
-concrete cases through it by hand and reported the faults below, each with its failing case. The
-plan was fixed before the circuits were drawn. A second reading of the plan and the specification
-found four more cases, listed after the first ten.
+The architecture was reviewed against the specification before any design work, by working
+concrete cases through it by hand. Each fault below comes with its failing case, and the
+architecture was changed before the circuits were drawn. A second reading of the architecture
+and the specification gave four more cases, listed after the first ten.
 
 First review
 ------------
@@ -52,8 +52,7 @@ First review
      - Half-phase flops on both edges; nothing is gated with the clock level; non-overlap in
        the phase drivers.
      - phases bench: kit flip-flops in place of the logic, rows phases_overlap and
-       phases_outside at every corner; met at tt and ss_cold, open at ff_hot (the bench's
-       ring of flip-flops fails there, see the pending list).
+       phases_outside at every corner (a drive's fall at ss_cold is on the pending list).
    * - 6
      - 14 frames a decision run and 90 runs exceed the CI time; a fault on decision_6mv reruns
        them all.
@@ -112,18 +111,22 @@ Second reading
      - Two calibrations of four cases, ten frames. Each large "before" value lies on the side
        of sgn_b, which came from a sign of at least 94 mV; a frame the logic never ran counts as
        a wrong decision.
-     - decision bench.
+     - decision bench; row decision_sign_order counts the cases near +-100 mV whose sgn_b is
+       not the sign of their "before" value. Across zero the 1 mV "before" value takes the sign
+       comparator's reading of the frame before, which its residual offset can turn (nominal
+       sample at ss_cold); the bench prints those as cross_sign_wrong.
    * - 3
      - Flops on one edge change only every 100 ns, so adjacent half-phase flops overlap by 50 ns
        and cannot each be a switch enable.
      - h[i] is high for halves i and i+1; the phase drivers decode half i as h[i] & ~h[i+1],
-       which cannot glitch, and add the non-overlap.
-     - phases bench.
+       which cannot glitch, and add the non-overlap. The enables are decoded, not flop outputs.
+     - phases bench (rows phases_overlap and phases_outside).
    * - 4
      - The stage was budgeted for +-130 mV around VDD/2, but the symmetry row asks for 250 mV,
        where its common mode moves by 250 mV between the two signs; a bench that moves F and T
        symmetrically would not see it.
      - The rectifier bench holds T at VDD/2 and moves F by +-v; the stage's headroom is
-       budgeted for inputs of VDD/2 - 250 mV at 1.62 V, with each input device's body on its
-       own source and cascoded tails.
-     - rectifier bench.
+       budgeted at 50 mV from triode for every stacked device with F at VDD/2 +- 250 mV through
+       the swap, with each input device's body on its own source, cascoded tails and a 640/1 um
+       pair (at 400/1 um the tail cascode had 40 mV at ss_cold).
+     - rectifier bench; diffstage bench, row stage_headroom_250.

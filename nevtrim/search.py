@@ -51,6 +51,22 @@ def decisions(launch, done):
     return round(frames) - 1
 
 
+def time_mean(time, value, start, end):
+    """Mean of `value` over time from `start` to `end`, trapezoidal between the samples.
+
+    The samples may be unevenly spaced, as a simulator's time points are.
+    """
+    time, value = numpy.asarray(time, float), numpy.asarray(value, float)
+    if time.size < 2 or time.size != value.size or numpy.any(numpy.diff(time) <= 0):
+        raise ValueError("a record needs two or more samples at increasing times, one value each")
+    if not time[0] <= start < end <= time[-1]:
+        raise ValueError(f"the span {start} to {end} is not inside the record")
+    inside = (time > start) & (time < end)
+    points = numpy.concatenate(([start], time[inside], [end]))
+    levels = numpy.interp(points, time, value)
+    return float(numpy.sum((levels[1:] + levels[:-1]) / 2 * numpy.diff(points)) / (end - start))
+
+
 def comparator_inputs(time, vop, rd_b, rd_a, launch, done):
     """Each comparator's inputs at its auto-zero end and at its strobe, in every frame.
 

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from nevtrim.search import best_codes, code_error, code_from_pins, comparator_inputs, decisions, rising
+from nevtrim.search import best_codes, code_error, code_from_pins, comparator_inputs, decisions, rising, time_mean
 
 
 def test_best_code_follows_the_offset_both_ways():
@@ -60,3 +60,23 @@ def test_comparator_inputs_sample_each_edge():
     assert values[6] == pytest.approx(0.5 + 699e-9 * 1e3)
     with pytest.raises(ValueError):
         comparator_inputs(time, vop, rd_b, rd_a, 0.0, 0.0)
+
+
+def test_time_mean_weighs_by_time_not_by_sample():
+    # 1 for the first second, 3 for the next three; most samples sit in the first second
+    time = numpy.array([0, 0.25, 0.5, 0.75, 0.999, 1.0, 4.0])
+    value = numpy.array([1, 1, 1, 1, 1, 3, 3], float)
+    assert time_mean(time, value, 0, 4) == pytest.approx((1 * 1 + 3 * 3) / 4, rel=1e-3)
+    # a ramp: the mean of its middle half, spans cut between samples
+    ramp = numpy.array([0, 10.0])
+    assert time_mean(ramp, ramp, 2.5, 7.5) == pytest.approx(5.0)
+    assert time_mean(ramp, -ramp, 0, 10) == pytest.approx(-5.0)
+
+
+def test_time_mean_refuses_bad_records():
+    with pytest.raises(ValueError):
+        time_mean([0, 1, 1, 2], [0, 0, 0, 0], 0, 2)
+    with pytest.raises(ValueError):
+        time_mean([0, 1], [0, 0], 0.5, 1.5)
+    with pytest.raises(ValueError):
+        time_mean([0, 1], [0, 0], 0.8, 0.2)

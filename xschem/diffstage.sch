@@ -236,8 +236,8 @@ T {lvt cascode on nb: its vgs below nb holds the sink at about 0.15 V} 2240 -129
 T {input pair and degeneration} 140 -1110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1080 0 0 {name=M1
 L=1
-W=400
-nf=20
+W=640
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -252,11 +252,11 @@ C {lab_pin.sym} 220 -1110 0 1 {name=l48 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 180 -1080 0 0 {name=l49 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 -1050 0 1 {name=l50 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 220 -1080 0 1 {name=l51 sig_type=std_logic lab=s1}
-T {400/1 lvt, deep weak inversion: low vgs keeps the tail saturated at 0.56 V in; body on source (isolated p-well)} 140 -1035 0 0 0.2 0.2 {}
+T {640/1 lvt in 20/1 fingers, deep weak inversion: its low vgs keeps the tail cascode saturated at 0.56 V in; body on source (isolated p-well)} 140 -1035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -1080 0 0 {name=M2
 L=1
-W=400
-nf=20
+W=640
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -271,7 +271,7 @@ C {lab_pin.sym} 640 -1110 0 1 {name=l52 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 600 -1080 0 0 {name=l53 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 640 -1050 0 1 {name=l54 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 640 -1080 0 1 {name=l55 sig_type=std_logic lab=s2}
-T {body on source: no body-effect asymmetry when the input common mode moves} 560 -1035 0 0 0.2 0.2 {}
+T {as M1; body on source: no body-effect asymmetry when the input common mode moves} 560 -1035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 -1080 0 0 {name=RS
 W=1
 L=66

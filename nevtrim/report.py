@@ -1,0 +1,83 @@
+"""Results and CPU tables for the README and the datasheet, from a signoff run's output folder."""
+
+import pathlib
+
+COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+
+def read_table(text):
+    """Rows of signoff's spec/table.md as dictionaries keyed by its column names."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ValueError("the table has no header and rule")
+    if split_row(lines[0]) != COLUMNS:
+        raise ValueError(f"unexpected header: {lines[0]}")
+    if not set(lines[1]) <= set("|-: "):
+        raise ValueError(f"the second line is not a rule: {lines[1]}")
+    rows = []
+    for line in lines[2:]:
+        cells = split_row(line)
+        if len(cells) != len(COLUMNS):
+            raise ValueError(f"a row with {len(cells)} cells, not {len(COLUMNS)}: {line}")
+        rows.append(dict(zip(COLUMNS, cells)))
+    if not rows:
+        raise ValueError("the table has no rows")
+    return rows
+
+
+def split_row(line):
+    """Cells of one markdown table line; an escaped bar stays in its cell."""
+    if not (line.startswith("|") and line.endswith("|")):
+        raise ValueError(f"not a table line: {line}")
+    cells, cell, escaped = [], "", False
+    for char in line[1:-1]:
+        if escaped:
+            cell += char if char == "|" else "\\" + char
+            escaped = False
+        elif char == "\\":
+            escaped = True
+        elif char == "|":
+            cells.append(cell.strip())
+            cell = ""
+        else:
+            cell += char
+    cells.append(cell.strip())
+    return cells
+
+
+def run_seconds(folder):
+    """Wall time of one single-threaded run: from its first file written to its last.
+
+    signoff writes the deck before it starts ngspice and the log as ngspice ends; a post
+    script's log comes after. A folder without a run.log holds no finished run.
+    """
+    folder = pathlib.Path(folder)
+    files = [path for path in folder.iterdir() if path.is_file()]
+    if not any(path.name == "run.log" for path in files):
+        raise ValueError(f"{folder} holds no run.log")
+    times = [path.stat().st_mtime for path in files]
+    return max(times) - min(times)
+
+
+def bench_seconds(spec_folder):
+    """{bench: (runs, total seconds, longest run in seconds)} over the run folders of a signoff run."""
+    spec_folder = pathlib.Path(spec_folder)
+    found = {}
+    for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
+        times = [run_seconds(run) for run in sorted(bench.iterdir()) if run.is_dir()]
+        if not times:
+            raise ValueError(f"bench {bench.name} has no run folder")
+        found[bench.name] = (len(times), sum(times), max(times))
+    if not found:
+        raise ValueError(f"{spec_folder} holds no bench")
+    return found
+
+
+def replace_block(text, name, body):
+    """Put `body` between the markers of block `name` in a document; both markers must be there once."""
+    begin, end = f"<!-- begin {name} -->", f"<!-- end {name} -->"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ValueError(f"the document needs one '{begin}' followed by one '{end}'")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{body.rstrip()}\n{end}{tail}"

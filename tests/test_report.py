@@ -1,0 +1,75 @@
+import os
+
+import pytest
+
+from nevtrim.report import bench_seconds, read_table, replace_block, run_seconds, split_row
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain error \\|G - 1\\| | at most 10 | 4.96 | % | ff_hot | 1.41 | 4.96 | met on the schematic |
+| Wrong decisions | at most 0 | 0 |  | tt step_mv=6 | 0 | 0 | met on the schematic |
+"""
+
+
+def test_table_rows_keep_escaped_bars():
+    rows = read_table(TABLE)
+    assert len(rows) == 2
+    assert rows[0]["Row"] == "Gain error |G - 1|"
+    assert rows[0]["Worst"] == "4.96" and rows[0]["Where"] == "ff_hot"
+    assert rows[1]["Unit"] == "" and rows[1]["Status"] == "met on the schematic"
+
+
+def test_garbled_tables_fail():
+    with pytest.raises(ValueError):
+        read_table("")
+    with pytest.raises(ValueError):
+        read_table(TABLE.replace("| Worst |", "| Value |"))
+    with pytest.raises(ValueError):
+        read_table(TABLE.replace("| 4.96 | % |", "| 4.96 |"))
+    with pytest.raises(ValueError):
+        read_table(TABLE.splitlines()[0] + "\n" + TABLE.splitlines()[1] + "\n")
+    with pytest.raises(ValueError):
+        split_row("| a | b")
+
+
+def stamp(path, seconds):
+    path.write_text("x")
+    os.utime(path, (seconds, seconds))
+
+
+def test_run_seconds_from_first_to_last_file(tmp_path):
+    stamp(tmp_path / "run.sp", 1000.0)
+    stamp(tmp_path / "run.log", 1042.5)
+    stamp(tmp_path / "post.log", 1043.0)
+    assert run_seconds(tmp_path) == pytest.approx(43.0)
+
+
+def test_a_run_without_its_log_fails(tmp_path):
+    stamp(tmp_path / "run.sp", 1000.0)
+    with pytest.raises(ValueError):
+        run_seconds(tmp_path)
+
+
+def test_bench_seconds_totals_and_longest_in_either_order(tmp_path):
+    for name, (start, end) in {"a_short": (0.0, 10.0), "b_long": (0.0, 90.0)}.items():
+        for bench in ("first", "second"):
+            folder = tmp_path / bench / name
+            folder.mkdir(parents=True)
+            stamp(folder / "run.sp", start)
+            stamp(folder / "run.log", end)
+    # the longer run listed second for one bench, first for the other
+    os.rename(tmp_path / "second" / "a_short", tmp_path / "second" / "z_short")
+    found = bench_seconds(tmp_path)
+    assert found["first"] == (2, pytest.approx(100.0), pytest.approx(90.0))
+    assert found["second"] == (2, pytest.approx(100.0), pytest.approx(90.0))
+    with pytest.raises(ValueError):
+        bench_seconds(tmp_path / "first" / "a_short")
+
+
+def test_replace_block_needs_both_markers_once():
+    text = "head\n<!-- begin t -->\nold\n<!-- end t -->\ntail\n"
+    assert replace_block(text, "t", "new") == "head\n<!-- begin t -->\nnew\n<!-- end t -->\ntail\n"
+    with pytest.raises(ValueError):
+        replace_block("head\n<!-- begin t -->\n", "t", "new")
+    with pytest.raises(ValueError):
+        replace_block(text + text, "t", "new")

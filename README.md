@@ -25,13 +25,12 @@ on Chip Learning" (Vidal-Verdu, Navas, Rodriguez-Vazquez), section 3, Fig. 3(b).
 
 ## Results
 
-Figures from the landing run of `.ci/run` (`signoff run signoff/nevtrim.toml`); every circuit
-figure is on the schematic (no block is drawn yet). Rows of the specification first, then the
-project's own rows for the plan's budgets.
+Every circuit figure below is from the schematic: no block is drawn yet. The rows of the
+specification come first, then the project's own rows for the block budgets. Misses and parts
+not built yet are listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
-
-Misses and parts not built yet are listed in `signoff/pending`, which CI prints.
+<!-- begin results -->
+<!-- end results -->
 
 ## Use
 
@@ -50,6 +49,10 @@ The project's tests (measurement code, the logic's self-check in Icarus, the co-
 
 The whole landing check, as CI runs it: `bash .ci/run`.
 
+Every bench runs at reltol = 1e-4 with device bypass ([spice] in `signoff/nevtrim.toml`). `make
+convergence` runs the decision bench at those settings and with reltol and chgtol tightened by
+ten at the three corners (about an hour on one core); its record is in doc/failures.md.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -61,8 +64,11 @@ The whole landing check, as CI runs it: `bash .ci/run`.
 | nevtrim/ | measurement code used by the benches |
 | tests/ | tests of the measurement code; tests/cases holds the logic's self-check and the co-simulation deck |
 | signoff/ | nevtrim.toml (configuration), the locked limits, pending |
-| doc/ | design review, design failures |
+| doc/ | datasheet, design review, design failures, and the scripts that write the result tables and plots |
 
 ## CPU time
 
-CPU_TABLE
+<!-- begin cpu -->
+<!-- end cpu -->
+
+The tables above are written by `doc/results.py` from the output folder of a CI run.

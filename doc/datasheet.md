@@ -59,7 +59,8 @@ their select can change twice within a few ns at the ph3 edge.
 
 ## Figures
 
-DATASHEET_FIGURES
+<!-- begin figures -->
+<!-- end figures -->
 
 ## Area
 

@@ -30,8 +30,10 @@ on the output side. Fix: no capacitor there, and a second half-size dummy on the
 
 **Comparator decisions that depended on the time step.** The same comparator tripped at +0.9 mV
 with a 1 ns maximum step and at -0.5 mV with 0.02 ns at ff_hot. ngspice's default charge
-tolerance (10 fC) is far above the 0.1 fC that sets the residual offset. Fix: reltol = 1e-4 and
-chgtol = 1e-16 in every bench that resolves the decision; both steps then agree within 10 uV.
+tolerance (10 fC) is far above the 0.1 fC that sets the residual offset. Fix, in the comparator's
+own block checks: reltol = 1e-4 and chgtol = 1e-16; both steps then agree within 10 uV. The
+decision, search and comp_offset benches kept ngspice's defaults until the settings described
+under "Decision threshold that moved with the simulator settings".
 
 **Bias diode too small for ss_cold.** A standard pfet of 2.5/2 um put the bias node 1.36 V below
 the supply at ss_cold and pushed the bias block's sink near its knee. Fix: lvt pfets of 5/2 um
@@ -99,6 +101,16 @@ signs. Fix: each input device's body on its own source, in an isolated p-well.
 changed with their drain voltage, and the starved low side passed them on unequally. Fix: an
 lvt cascode on every nfet sink.
 
+**Tail cascode 40 mV from triode at ss_cold with F at VDD/2 - 250 mV.** With the swap crossed,
+the stage's low input sits at 0.56 V and its starved input device carries 0.7 uA, which left its
+source at 0.19 V: too low for the lvt cascode (vdsat 35 mV) and the L = 8 um sink (58 mV) with
+50 mV of margin each, and moving the cascode bias could only share the shortfall. Fix: the pair
+widened from 400/1 to 640/1 um in the same 20/1 um fingers; in deep weak inversion that lowers its
+vgs by about n vt ln(1.6), raising the source by 13 mV. The least margin at +-250 mV is now
+53.7 mV at ss_cold (row stage_headroom_250), and the rectifier's asymmetry at 250 mV fell from 2.0
+to 0.8 mV there. 720/1 gave more margin but 1.8 mV of asymmetry at ss_cold, where Cb still moves
+in the last 10 ns of its track window.
+
 **Output common mode 15 to 50 mV off.** Mirror ratios built from different finger widths (the
 kit's threshold depends on width) and unequal drain voltages. Fix: one finger geometry per
 device type and a replica cascode in the pfet reference.
@@ -115,10 +127,75 @@ the kit flip-flops, h6 took the new value of h4 at the same edge (a hold failure
 carried two tokens. Fix: the bench clocks the ring through a kit clock buffer, as a clock tree
 would.
 
-**A decision bench run took 10 minutes.** With reltol = 1e-4 and chgtol = 1e-16 the whole core
-needs 12,900 time points per microsecond. The decision and search benches run at ngspice's
-default tolerances, which leave the comparator's trip point uncertain by about 1 mV at ff_hot
-(0.15 mV at tt): a tenth of the 6 mV margin.
+**Half-phase ring lost its token at ff_hot in the phases bench, with the whole core loaded.** At
+325.6 ns the master latch of the kit dfrtp_1 making h4 flipped at a clock edge with its data low:
+its storage node fell from 1.95 V to 0.59 V while the floating node between its clocked keeper
+transistors rose from 0 to 0.39 V. The kit's cell netlists carry no junction or wiring
+capacitance, so the two nodes are of a size, and ngspice's default tolerances took steps of up to
+0.12 ns across the 0.25 ns clock edge, which mis-shares the charge. With a 20 ps maximum step, or
+with reltol = 1e-4, the latch holds. Fix: the settings below, under which phases_overlap holds at
+every corner.
+
+**Read drive of Cb falls 2.01 ns after the clock edge at ss_cold.** Under the converged settings
+rdb's gate drive crosses 0.1 VDD 17.5 ps past the 2 ns that the phases_outside row allows after
+each half-phase ends (the row counts from the start of the bench clock's 1 ns edge, and includes
+the bench's clock buffer and the kit flip-flop). The path is a dfrtp_1, the or3_1 decode (h6 on
+its fastest pin) and the non-overlap and2_2; or3_2 and or3_4 are slower. Open, in signoff/pending.
+
+**Non-overlap gaps under the planned 1 ns.** The phases bench's least gap between two switch drives
+that share a node is 0.50 ns at tt, 0.14 ns at ss_cold (Cb track to Cb read: the track drive's
+decode passes two and2b_1 cells and the and2_2) and 0.10 ns at ff_hot (the swap pair). No two
+drives overlap at any corner; the plan's 1 ns is open, in signoff/pending.
+
+**Decision threshold that moved with the simulator settings.** The decision bench's held
+difference rd_a - rd_b moved by up to 1.5 mV between settings that should not matter, and
+comp_offset (which has no XSPICE device, so ngspice keeps trtol at 7 there while it lowers it to 1
+in the decks with the co-simulated logic) put some samples' thresholds several millivolts from
+where the decision bench found them. Cause: the residual offset is set by charges of about 0.1 fC
+on nodes of tens of fF, and both ngspice's Newton tolerance and its truncation-error tolerance
+(trtol times reltol) reach that. Runs of the decision bench at tt, nominal sample, step_mv = 6,
+on the schematic, each case's rd_a - rd_b in mV signed toward the right decision (CPU time from
+runs that shared the machine with up to six others, so good to about a factor of 1.5):
+
+| settings | cases 1 to 8 | CPU |
+|---|---|---|
+| ngspice defaults (reltol 1e-3, trtol 1 with XSPICE) | 5.65 4.25 5.35 5.95 5.75 4.40 5.41 6.22 | 200 s |
+| reltol 1e-3, trtol 7 | 5.78 5.95 5.57 5.26 7.24 6.64 5.69 5.44 | 104 s |
+| defaults, bypass | 5.90 4.68 5.13 5.39 5.87 5.03 5.89 5.87 | 152 s |
+| reltol 3e-4, trtol 7, bypass | 5.61 4.48 5.33 4.98 5.72 5.46 5.19 7.19 | 106 s |
+| reltol 2e-4, trtol 7, bypass | 5.58 3.81 5.14 6.70 5.76 3.71 4.69 5.99 | 132 s |
+| reltol 1e-4, trtol 7, chgtol 1e-13, bypass | 4.10 5.11 4.64 5.98 6.13 4.82 5.95 9.84 | 95 s |
+| reltol 1e-4, trtol 7 | 5.78 4.23 5.32 6.26 5.72 4.29 5.38 6.33 | 243 s |
+| reltol 1e-4, trtol 7, bypass | 5.67 4.32 5.25 6.34 5.66 4.31 5.19 6.29 | 146 s |
+| reltol 1e-4, trtol 1 | 5.69 4.33 5.25 6.20 5.69 4.33 5.21 6.32 | 447 s |
+| reltol 1e-4, trtol 7, chgtol 1e-16 | 5.69 4.33 5.26 6.19 5.69 4.33 5.22 6.32 | 712 s |
+
+Only reltol = 1e-4 brings every case within 0.15 mV of the strictest runs; trtol 7 with bypass
+is the cheapest of those. A run at reltol = 1e-5 and chgtol = 1e-15 stopped with "timestep too
+small" at a node between two series transistors of a kit and2b_1 cell, which floats when both are
+off, until the node shunt was raised from 1 TOhm to 100 GOhm. Fix: every bench runs at reltol =
+1e-4 with bypass and rshunt = 1e11, and with trtol at 7 also where the logic is co-simulated
+(signoff/nevtrim.toml, [spice]). `make convergence` runs the decision bench at these settings and
+with reltol and chgtol tightened by ten (and no bypass) at each corner; its table is below.
+
+CONVERGENCE_RECORD
+
+**A decision bench run takes two to four minutes.** Most of a run's device load time goes to the
+phase drivers' 356 kit-cell transistors: a second copy of them in the deck added 33 s to the
+39 s of load time of a 1.2 us run. The time points cluster in the first 2 ns after each half-phase edge, where the
+kit cells and the comparators switch one after the other at steps of 10 to 30 ps. Neither a
+longer maximum step nor slower bridge edges changed the count by more than 5%. The decision run
+stays above its 90 s budget (see signoff/pending); the search bench stops 300 ns after done, so a
+calibration costs only the frames it takes.
+
+**Crossing cases decided with a turned 1 mV sign at ss_cold.** In the nominal sample at ss_cold
+the two crossing cases whose "before" value is 1 mV held rd_a - rd_b of 7.2 and 7.7 mV, against
+5.1 to 5.7 mV in the other cases. The sign comparator had read the 1 mV of the frame before with
+the wrong sign (its residual offset is of that size), so Cb held -1 mV and the case was an 8 mV
+test. Nothing in the circuit is wrong: a one-LSB step across zero must start within one LSB of
+zero, and the sign there is as good as the sign comparator. The bench now prints such cases as
+cross_sign_wrong, and the row decision_sign_order holds only the cases near +-100 mV, whose sign
+the case order fixes; the 6 mV requirement is carried without that help by those four cases.
 
 **Decision comparator input at 0.40 V in the sign frame.** The logic leaves reset with sgn_b
 low, so in the sign frame Cb tracked F - T crossed whatever its sign: with +100 mV at ss_cold it
