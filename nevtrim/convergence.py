@@ -24,8 +24,18 @@ def tightened(config):
     return config[:found.start()] + line + config[found.end():]
 
 
+FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error", re.M | re.I)
+
+
 def case_margins(log):
-    """case1_mv ... case8_mv as ngspice printed them in a decision run's log."""
+    """case1_mv ... case8_mv as ngspice printed them in a decision run's log.
+
+    A run that ngspice aborted still prints them, from measures that kept their old values, so
+    its log is refused.
+    """
+    failed = FAILED.search(log)
+    if failed:
+        raise ValueError(f"the run failed: {failed[0]}")
     values = {}
     for name, number in re.findall(r"^case(\d+)_mv\s*=\s*(\S+)", log, re.M):
         values[int(name)] = float(number)

@@ -35,3 +35,12 @@ def test_case_margins_with_a_missing_case_fail():
         case_margins(log)
     with pytest.raises(ValueError):
         case_margins(log + "case8_mv = garbled\n")
+
+
+def test_case_margins_of_an_aborted_run_fail():
+    log = "\n".join(f"case{k}_mv = 1" for k in range(1, 9)) + "\n"
+    assert case_margins(log) == [1.0] * 8
+    with pytest.raises(ValueError):
+        case_margins("doAnalyses: TRAN:  Timestep too small; time = 2.7e-06\n" + log)
+    with pytest.raises(ValueError):
+        case_margins("Error: measure  q  find(AT) : out of interval\n" + log)

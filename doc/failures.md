@@ -137,7 +137,7 @@ with reltol = 1e-4, the latch holds. Fix: the settings below, under which phases
 every corner.
 
 **Read drive of Cb falls 2.01 ns after the clock edge at ss_cold.** Under the converged settings
-rdb's gate drive crosses 0.1 VDD 17.5 ps past the 2 ns that the phases_outside row allows after
+rdb's gate drive crosses 0.1 VDD 18 ps past the 2 ns that the phases_outside row allows after
 each half-phase ends (the row counts from the start of the bench clock's 1 ns edge, and includes
 the bench's clock buffer and the kit flip-flop). The path is a dfrtp_1, the or3_1 decode (h6 on
 its fastest pin) and the non-overlap and2_2; or3_2 and or3_4 are slower. Open, in signoff/pending.
