@@ -6,8 +6,8 @@
 * pole. A first frame with e = 11.1 mV throughout leaves every node as the loop would; in the
 * second, e = 11.1 mV while Cb tracks (rd_b near vr + 10 mV) and 11.1 mV + dx from the ph2 edge
 * on. The decision comparator says "worse" when Ca's sample reads above Cb's; the bench
-* bisects dx in 6 steps from +-8 mV (0.25 mV) to the point where it changes its mind. A sample
-* whose decision never changes inside +-8 mV ends the run with an error, since its threshold
+* bisects dx in 5 steps from +-4 mV (0.25 mV) to the point where it changes its mind. A sample
+* whose decision never changes inside +-4 mV ends the run with an error, since its threshold
 * lies outside the bracket.
 * Figures, at the channel input:
 *   offset_mv      the dx at which the decision turns: the comparator's residual offset and
@@ -53,10 +53,10 @@ xdut vdd 0 f t h0 h1 h2 h3 h4 h5 h6 h7 vdd 0 q_sign q_dec nevtrim_decision
 .save v(q_dec) v(xdut.vr)
 
 .control
-let lo = -8m
-let hi = 8m
+let lo = -4m
+let hi = 4m
 let k = 0
-while k < 6
+while k < 5
   let mid = (lo + hi)/2
   alterparam dx = $&mid
   reset
@@ -71,8 +71,8 @@ while k < 6
   end
   let k = k + 1
 end
-if (lo le -8m) or (hi ge 8m)
-  echo "error: the decision does not change inside +-8 mV"
+if (lo le -4m) or (hi ge 4m)
+  echo "error: the decision does not change inside +-4 mV"
 end
 let offset_mv = 1e3*(lo + hi)/2
 let vr_step_mv = 1e3*(vst - vaz)

@@ -49,12 +49,13 @@ def run_seconds(folder):
     """Wall time of one single-threaded run: from its first file written to its last.
 
     signoff writes the deck before it starts ngspice and the log as ngspice ends; a post
-    script's log comes after. A folder without a run.log holds no finished run.
+    script's log comes after, and a command bench writes its own decks and logs. A folder
+    without a log holds no finished run.
     """
     folder = pathlib.Path(folder)
     files = [path for path in folder.iterdir() if path.is_file()]
-    if not any(path.name == "run.log" for path in files):
-        raise ValueError(f"{folder} holds no run.log")
+    if not any(path.suffix == ".log" for path in files):
+        raise ValueError(f"{folder} holds no log")
     times = [path.stat().st_mtime for path in files]
     return max(times) - min(times)
 

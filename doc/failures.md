@@ -171,14 +171,45 @@ runs that shared the machine with up to six others, so good to about a factor of
 | reltol 1e-4, trtol 7, chgtol 1e-16 | 5.69 4.33 5.26 6.19 5.69 4.33 5.22 6.32 | 712 s |
 
 Only reltol = 1e-4 brings every case within 0.15 mV of the strictest runs; trtol 7 with bypass
-is the cheapest of those. A run at reltol = 1e-5 and chgtol = 1e-15 stopped with "timestep too
-small" at a node between two series transistors of a kit and2b_1 cell, which floats when both are
-off, until the node shunt was raised from 1 TOhm to 100 GOhm. Fix: every bench runs at reltol =
-1e-4 with bypass and rshunt = 1e11, and with trtol at 7 also where the logic is co-simulated
-(signoff/nevtrim.toml, [spice]). `make convergence` runs the decision bench at these settings and
+is the cheapest of those. Runs at reltol = 1e-5 and chgtol = 1e-15 can stop with "timestep too
+small" at internal nodes of the kit's and2b_1 cells (the series node of its NAND, which floats
+when both transistors are off, or the output of its input inverter), which carry no wiring
+capacitance in the kit's netlist. With the node shunt at 100 GOhm in place of 1 TOhm such a run
+at tt finished (cases 5.85 4.23 5.18 6.23 5.74 4.29 5.18 6.36 mV, within 0.1 mV of the same
+deck at reltol = 1e-4, with the 400/1 um stage pair), where it had stopped at 1 TOhm. Fix: every
+bench runs at reltol = 1e-4 with bypass and rshunt = 1e11, and with trtol at 7 also where the
+logic is co-simulated (signoff/nevtrim.toml, [spice]). `make convergence` runs the decision bench at these settings and
 with reltol and chgtol tightened by ten (and no bypass) at each corner; its table is below.
 
-CONVERGENCE_RECORD
+Record of `make convergence` (2026-12-21, on the schematic with the 640/1 um stage pair, nominal
+sample, step_mv = 6), rd_a - rd_b of cases 1 to 8 in mV:
+
+| corner | settings | cases 1 to 8 | largest change |
+|---|---|---|---|
+| ss_cold | CI | 5.25 4.30 5.21 5.66 5.11 4.55 7.20 7.70 | |
+| ss_cold | tightened | 5.34 4.26 5.46 5.81 5.17 4.41 7.12 7.60 | 0.25 mV (case 3) |
+| ff_hot | CI | 6.04 4.24 5.36 6.37 5.95 4.25 5.44 6.62 | |
+| ff_hot | tightened | 6.12 4.11 5.37 6.48 6.01 4.15 5.33 6.58 | 0.13 mV (case 2) |
+| tt | CI | 5.97 4.07 5.19 6.32 5.70 4.31 5.18 6.45 | |
+| tt | tightened | 5.87 4.25 5.23 6.29, then stopped | 0.18 mV (case 2, of cases 1 to 4) |
+
+At tt the tightened run stopped with "timestep too small" at 2.78 us, in the second calibration's
+sign frame, at an internal node of a kit and2b_1 cell (with 100 Newton iterations a time point as
+well; with bypass kept it stopped at 1.78 us on the logic's h7 pin), so only the first four cases
+compare there. Every decision keeps at least 4.07 mV of held difference, against changes of
+0.25 mV or less between the two settings.
+
+**Operating points with the kit cells at mid-rail.** Under the converged settings one decision run
+at ss_cold (sample 17) called five of eight cases wrong, with a stage offset of -15.6 mV, and one
+comp_offset run at tt (sample 20) never changed its decision, with vr at 0.91 V instead of
+0.54 V. In both, the direct Newton solution of the operating point failed, dynamic gmin stepping
+failed, and true gmin stepping converged to a solution drawing 142 to 177 mA, with the phase
+drivers' outputs near 0.85 V: a metastable equilibrium of the kit cells' cross-coupled gates,
+from which the transient never fully recovered (vcm and vr kept rising). At reltol = 1e-3, or
+without device bypass, the same samples found the right point. Fix: gminsteps = 0, so that source
+stepping and, where it fails, ngspice's transient operating point bring the supplies up as a
+power-up does. Both samples then start with vr at its ladder value: sample 17 at ss_cold decides
+every case with 4.25 mV to spare, and sample 20's threshold reads -0.88 mV.
 
 **A decision bench run takes two to four minutes.** Most of a run's device load time goes to the
 phase drivers' 356 kit-cell transistors: a second copy of them in the deck added 33 s to the
