@@ -3,20 +3,31 @@
 * Holds the decision core (bias, difference stage, rectifier with its read nodes, both
 * comparators, phase drivers), fed by half-phase enables (pulses through 1 kOhm, 1 ns edges)
 * with sgn_b high. Sensor: T = VDD/2 through 1 kOhm, F = T + e through 1 kOhm and a 20 MHz
-* pole. A first frame with e = 11.1 mV throughout leaves every node as the loop would; in the
-* second, e = 11.1 mV while Cb tracks (rd_b near vr + 10 mV) and 11.1 mV + dx from the ph2 edge
-* on. The decision comparator says "worse" when Ca's sample reads above Cb's; the bench
-* bisects dx in 5 steps from +-4 mV (0.25 mV) to the point where it changes its mind. A sample
-* whose decision never changes inside +-4 mV ends the run with an error, since its threshold
-* lies outside the bracket.
+* pole. Frames start at 25 ns + k 400 ns. Frame 0 holds e = 11.1 mV throughout and leaves every
+* node as the loop would. In each of the seven frames after it, e = 11.1 mV while Cb tracks
+* (rd_b near vr + 10 mV) and 11.1 mV + dx_k from the ph2 edge to the frame's end. The decision
+* comparator says "worse" when Ca's sample reads above Cb's. The run bisects dx from the
+* +-16 mV bracket as a successive approximation within one transient: dx_1 = 0, and
+* dx_k+1 = dx_k -+ 16 mV / 2^k for a "worse" / "not worse" q_dec, read 5 ns before frame k
+* ends (its latch holds it through ph4 lo). The bench's own sample-and-holds (one ideal switch
+* and capacitor per frame, outside the IP) keep each q_dec for the source of e. A sample whose
+* seven decisions all agree has its threshold outside the bracket: the run says so and prints
+* no offset.
+* The operating point is ngspice's transient one, 10 us from supplies at zero in steps of
+* 100 ns, with node sets that start the bias; Newton's and source stepping's attempts fail on
+* this circuit in every run and are skipped.
+*
 * Figures, at the channel input:
-*   offset_mv      the dx at which the decision turns: the comparator's residual offset and
-*                  the read path's asymmetry together
-*   vr_step_mv     vr at the decision strobe less vr at the end of auto-zero, second frame
+*   offset_mv      the centre of the last interval, dx_8: where the decision turns, with the
+*                  comparator's residual offset and the read path's asymmetry together
+*                  (0.125 mV resolution)
+*   applied_err_uv largest difference between the after-value that frame k should apply
+*                  (11.1 mV + dx_k) and v(f) - v(t) at its track end, a check of the bench itself
+*   vr_step_mv     vr at the decision strobe less vr at the end of auto-zero, last frame
 
 .include $ROOT/spice/nevtrim_core.spice
 
-.param level=11.1m dx=0
+.param level=11.1m span=16m
 
 vdd vdd 0 {vdd}
 
@@ -38,45 +49,94 @@ rh5 h5s h5 1k
 rh6 h6s h6 1k
 rh7 h7s h7 1k
 
+* successive approximation: q_dec buffered, held on b_k from 385 ns into frame k
+eq qb 0 q_dec 0 1
+.model hold sw vt={vdd/2} vh=0 ron=100 roff=1e13
+s1 qb b1 c1 0 hold
+s2 qb b2 c2 0 hold
+s3 qb b3 c3 0 hold
+s4 qb b4 c4 0 hold
+s5 qb b5 c5 0 hold
+s6 qb b6 c6 0 hold
+s7 qb b7 c7 0 hold
+cb1 b1 0 1p
+cb2 b2 0 1p
+cb3 b3 0 1p
+cb4 b4 0 1p
+cb5 b5 0 1p
+cb6 b6 0 1p
+cb7 b7 0 1p
+vs1 c1 0 pulse(0 {vdd} 810n 1n 1n 4n 1)
+vs2 c2 0 pulse(0 {vdd} 1210n 1n 1n 4n 1)
+vs3 c3 0 pulse(0 {vdd} 1610n 1n 1n 4n 1)
+vs4 c4 0 pulse(0 {vdd} 2010n 1n 1n 4n 1)
+vs5 c5 0 pulse(0 {vdd} 2410n 1n 1n 4n 1)
+vs6 c6 0 pulse(0 {vdd} 2810n 1n 1n 4n 1)
+vs7 c7 0 pulse(0 {vdd} 3210n 1n 1n 4n 1)
+
+* after-window: from the ph2 edge of frames 1 to 7 to the end of each, 4 ns ramps; dx moves
+* only while it is closed (b_k is taken 385 ns into frame k, dx_k+1 applies from 10 ns into
+* frame k+1, the window reopens 100 ns into it)
+vw w 0 pulse(0 1 525n 4n 4n 296n 400n)
+bdx dx 0 v='{span}*(u(time-835n)*(1-2*u(v(b1)-{vdd/2}))/2 + u(time-1235n)*(1-2*u(v(b2)-{vdd/2}))/4
++ + u(time-1635n)*(1-2*u(v(b3)-{vdd/2}))/8 + u(time-2035n)*(1-2*u(v(b4)-{vdd/2}))/16
++ + u(time-2435n)*(1-2*u(v(b5)-{vdd/2}))/32 + u(time-2835n)*(1-2*u(v(b6)-{vdd/2}))/64
++ + u(time-3235n)*(1-2*u(v(b7)-{vdd/2}))/128)'
+
 * sensor
 vt t_src 0 {vdd/2}
 rt t_src t 1k
-vx x 0 pwl(0 {level} 525n {level} 529n {level+dx})
-bf f_src 0 v='v(t_src) + v(x)'
+bf f_src 0 v='v(t_src) + {level} + v(w)*v(dx)'
 rf f_src f 1k
 cf f 0 7.96p
 
 xdut vdd 0 f t h0 h1 h2 h3 h4 h5 h6 h7 vdd 0 q_sign q_dec nevtrim_decision
 
+* operating point: the bias's and the stage's nodes near their working values, so that the
+* transient operating point starts the bias, not its zero-current state
+.nodeset v(xdut.xbias.vbn)=0.55 v(xdut.xbias.vbp)=0.7 v(xdut.xbias.x)=0 v(xdut.vcm)={vdd/3}
++ v(xdut.vr)={0.3*vdd} v(xdut.ib_dif)={vdd-0.6} v(xdut.xstage.nb)=0.59
++ v(xdut.xstage.pb)={vdd-1.3} v(xdut.xstage.vpc)={vdd-0.9}
+
 .options klu
-.tran 5n 830n
-.save v(q_dec) v(xdut.vr)
+.tran 5n 3230n
+.save v(q_dec) v(xdut.vr) v(f) v(t) v(dx)
 
 .control
-let lo = -4m
-let hi = 4m
-let k = 0
-while k < 5
-  let mid = (lo + hi)/2
-  alterparam dx = $&mid
-  reset
-  run
-  meas tran q find v(q_dec) at=820n
-  meas tran vaz find v(xdut.vr) at=724n
-  meas tran vst find v(xdut.vr) at=774n
+optran 0 0 0 100n 10u 0
+run
+let eft = v(f) - v(t)
+let dxn = 0
+let step = 16e-3
+let worse = 0
+let applied_err_uv = 0
+let k = 1
+while k < 8
+  let tq = 25e-9 + 400e-9*k + 395e-9
+  let ta = 25e-9 + 400e-9*k + 299e-9
+  meas tran q find v(q_dec) at=$&tq
+  meas tran ea find eft at=$&ta
+  let dev = 1e6*abs(ea - 11.1e-3 - dxn)
+  let applied_err_uv = (applied_err_uv + dev + abs(applied_err_uv - dev))/2
+  let step = step/2
   if q gt 0.9
-    let hi = mid
+    let dxn = dxn - step
+    let worse = worse + 1
   else
-    let lo = mid
+    let dxn = dxn + step
   end
   let k = k + 1
 end
-if (lo le -4m) or (hi ge 4m)
-  echo "error: the decision does not change inside +-4 mV"
-end
-let offset_mv = 1e3*(lo + hi)/2
+meas tran vaz find v(xdut.vr) at=3124n
+meas tran vst find v(xdut.vr) at=3174n
 let vr_step_mv = 1e3*(vst - vaz)
-print offset_mv vr_step_mv
+if (worse eq 0) or (worse eq 7)
+  echo "error: the decision does not change inside +-16 mV"
+else
+  let offset_mv = 1e3*dxn
+  print offset_mv
+end
+print applied_err_uv vr_step_mv
 .endc
 
 .end

@@ -13,6 +13,10 @@
 * The order keeps every large "before" value on the side of sgn_b, which the logic took
 * from a sign of at least 94 mV; only a 1 mV "before" value may follow a 1 mV sign.
 *
+* The operating point is ngspice's transient one, 10 us from supplies at zero in steps of
+* 100 ns, with node sets that start the bias; Newton's and source stepping's attempts fail on
+* this circuit in every run and are skipped.
+*
 * Figures:
 *   wrong            decisions that differ from the expected one, read from q_dec just
 *                    before the logic samples it; a frame the logic never ran counts as wrong
@@ -71,11 +75,18 @@ xdut vdd 0 f t h0 h1 h2 h3 h4 h5 h6 h7 sgn_b sign_frame q_sign q_dec nevtrim_dec
 xlogic vddl 0 clk rst_n start q_dec q_sign code4 code3 code2 code1 code0
 + h0 h1 h2 h3 h4 h5 h6 h7 sgn_b busy done at_limit sign_frame search_bridge
 
+* operating point: the bias's and the stage's nodes near their working values, so that the
+* transient operating point starts the bias, not its zero-current state
+.nodeset v(xdut.xbias.vbn)=0.55 v(xdut.xbias.vbp)=0.7 v(xdut.xbias.x)=0 v(xdut.vcm)={vdd/3}
++ v(xdut.vr)={0.3*vdd} v(xdut.ib_dif)={vdd-0.6} v(xdut.xstage.nb)=0.59
++ v(xdut.xstage.pb)={vdd-1.3} v(xdut.xstage.vpc)={vdd-0.9}
+
 .options klu
 .tran 5n 4430n
 .save v(f) v(t) v(q_dec) v(q_sign) v(sgn_b) v(h7) v(vdd) v(xdut.rd_b) v(xdut.rd_a) v(xdut.vop) v(xdut.vom)
 
 .control
+optran 0 0 0 100n 10u 0
 run
 let eft = v(f) - v(t)
 let dvo = v(xdut.vop) - v(xdut.vom)

@@ -26,6 +26,12 @@ second reversal or 24 decisions; its pins are clk, rst_n, start, worse (= q_dec)
 (= q_sign), code[4:0], h[7:0], sgn_b, busy, done, at_limit and sign_frame. A calibration starts with one
 sign frame at code 16 and then takes one 400 ns frame per decision.
 
+Start only once the references have settled. After a supply ramp of 20 ns at tt, vcm and vr
+rise with a time constant of about 0.5 us and the difference stage's bias node is still 0.23 V
+short of its working value at 800 ns; a calibration started then decides wrong (decision bench
+with its supplies ramped, samples 14 and 29 at tt, "Design failures", "The decision core is not
+ready for microseconds after power-up"). The wait from supply to start is not measured yet.
+
 ## One decision frame
 
 Half-phases are 50 ns; ph1 starts at a rising clock edge.

@@ -122,6 +122,15 @@ was removed.
 
 ## Benches
 
+**comp_offset's bracket of +-4 mV pinned samples at its edge.** At ngspice's default tolerances
+five of 30 samples at tt read +-3.9 mV, the edge of the five-step bisection, whose thresholds
+lay beyond it; each bisection step was also a run of its own, with its own operating point. Fix:
+a bracket of +-16 mV, bisected by successive approximation within one transient (seven frames
+after a settling one, 0.125 mV resolution), and a sample whose seven decisions all agree prints
+no offset. Samples 1 to 3 at tt read -1.125, -0.875 and -1.375 mV, where the five separate runs
+had read -0.875, -1.125 and -1.625 mV: two resolution steps apart at most, the carried history
+of the frames before.
+
 **Half-phase ring broke at ff_hot in the phases bench.** With the 1 ns clock edge fed straight to
 the kit flip-flops, h6 took the new value of h4 at the same edge (a hold failure) and the ring
 carried two tokens. Fix: the bench clocks the ring through a kit clock buffer, as a clock tree
@@ -211,13 +220,45 @@ stepping and, where it fails, ngspice's transient operating point bring the supp
 power-up does. Both samples then start with vr at its ladder value: sample 17 at ss_cold decides
 every case with 4.25 mV to spare, and sample 20's threshold reads -0.88 mV.
 
-**A decision bench run takes two to four minutes.** Most of a run's device load time goes to the
-phase drivers' 356 kit-cell transistors: a second copy of them in the deck added 33 s to the
-39 s of load time of a 1.2 us run. The time points cluster in the first 2 ns after each half-phase edge, where the
-kit cells and the comparators switch one after the other at steps of 10 to 30 ps. Neither a
-longer maximum step nor slower bridge edges changed the count by more than 5%. The decision run
-stays above its 90 s budget (see signoff/pending); the search bench stops 300 ns after done, so a
-calibration costs only the frames it takes.
+**Transient operating points that failed or left the bias off.** In the CI run of 2026-12-21 on
+commit 65cc5c6 four decision runs gave no value (samples 14 and 29 at tt, 3 and 21 at ff_hot) and
+one comp_offset run (sample 22 at tt) was still running after 30 minutes. In every run the direct
+Newton solution and source stepping fail, and ngspice falls back to its transient operating point,
+which steps the supplies from zero with every node at 0 V; in those samples it stopped with
+"timestep too small" at the swap drive's output swc. With the supplies ramped over 100 ns in its
+place, samples 14 and 29 at tt ended a 15 us transient operating point with the beta multiplier
+in its zero-current state (vbn 61 mV) and vcm at 82 mV, and then decided five of eight cases
+wrong. Fix: node sets on the bias and the difference stage's bias nodes (vbn, vbp, the start-up
+node, vcm, vr, ib_dif, nb, pb, vpc) at their working values, and the transient operating point
+straight away (10 us in steps of 100 ns), skipping the two methods that fail in every run. The
+five decision runs then decide every case: samples 14 and 29 at tt with 4.65 and 4.68 mV to
+spare, 3 and 21 at ff_hot with 4.27 and 3.60 mV, and sample 1 at tt with 4.29 mV where
+it had 4.31 mV, sample 17 at ss_cold with 4.26 mV where it had 4.25 mV.
+
+**The decision core is not ready for microseconds after power-up.** With the supplies ramped
+from zero in 20 ns at the start of the decision bench (tt, sample 1), vcm and vr rise with
+a time constant of about 0.5 us through the reference ladder and its decoupling (vcm 0.29 V at
+300 ns and 0.49 V at 800 ns, against 0.595 V), and the difference stage's bias node nb charges
+the gates of its long current sources, some 50 pF, from the few microamps of its mirror (0.15 V
+at 300 ns, 0.36 V at 800 ns, against 0.59 V). A calibration started then decides wrong: five of
+eight cases in samples 14 and 29 at tt and sample 3 at ff_hot. The search's start must wait for
+the references and the stage; that wait is not measured yet (signoff/pending), and the benches
+start from the settled operating point.
+
+**A decision run takes four minutes in CI against its budget of 90 s.** In the CI run of 2026-12-21
+(eight runs at a time on eight cores) a decision run took 238 s on average and a search run up to
+528 s, and the whole of CI 525 core-minutes. Three attempts, measured on the decision bench
+at tt:
+1. Simulator settings: trtol 7 with device bypass at reltol = 1e-4 took 146 s for a whole run
+   where reltol = 1e-4 alone took 243 s (table above); both settings are as accurate.
+2. The record: a 25 ns maximum step and 300 ps bridge edges changed the time points by 5% or less;
+   the search bench now stops 300 ns after done, so its runs take 3 to 7 us in place of 10.3 us.
+3. Where the time goes: a second copy of the phase drivers in the deck added 33 s to the 39 s of
+   device load time of a 1.2 us run, and their 16 dlygate4sd3_1 cells, with their slow internal
+   nodes, cost the most: with buf_1 in their place the analysis took 25% less time. That would
+   also halve the non-overlap, which is already under the plan's 1 ns.
+The budget needs phase drivers with fewer and cheaper delay cells for the same non-overlap, a
+design change that is still open (signoff/pending).
 
 **Crossing cases decided with a turned 1 mV sign at ss_cold.** In the nominal sample at ss_cold
 the two crossing cases whose "before" value is 1 mV held rd_a - rd_b of 7.2 and 7.7 mV, against
