@@ -9,9 +9,11 @@ LEAVES := comparator diffstage rectifier dac bias
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 COSIM := $(BUILD)/cosim/search_cosim.so
 
-.PHONY: all netlists cosim cosim-check cosim-smoke test calibrate convergence clean
+.PHONY: all netlists cosim cosim-check cosim-smoke test calibrate convergence crossings clean
 
-all: netlists cosim
+all: netlists cosim layout
+
+include layout/layout.mk
 
 netlists: $(NETLISTS)
 
@@ -70,6 +72,17 @@ test: cosim-check cosim-smoke
 # an hour on one core; not part of CI, recorded in doc/failures.md)
 convergence: all
 	python3 benches/convergence.py tt ss_cold ff_hot
+
+# the specification's crossings, outside CI: each block's shortest bench, one mismatch sample,
+# and one calibration where the comparator inputs come nearest their floor; the datasheet's
+# crossings table is written from these folders by doc/crossings.py
+CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_cold_passives_low,ff_hot_passives_high
+crossings: all
+	-signoff sim benches/crossings.toml rectifier az_loop startup diffstage dac comp_offset decision \
+		--corner $(CROSSINGS) --samples 1 -j $(shell nproc) --out $(BUILD)/crossings/blocks
+	-signoff sim benches/crossings.toml search --corner ff_hot_low --at offset_mv=37 -j 1 \
+		--out $(BUILD)/crossings/search
+	python3 doc/crossings.py $(BUILD)/crossings "crossings run of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf $(BUILD)

@@ -32,9 +32,9 @@ def cpu(benches, times, run):
     lines = [f"CPU time of each bench in {run}: the wall time of each single-threaded ngspice run, "
              f"summed over the bench's runs. The whole `.ci/run` took {wall / 60:.1f} minutes and "
              f"{core / 60:.0f} core-minutes (user and system time of all its processes).", "",
-             "| bench | runs | core-minutes | longest run (s) |", "|---|---|---|---|"]
+             "| bench | runs | core-minutes | mean run (s) | longest run (s) |", "|---|---|---|---|---|"]
     for name, (runs, total, longest) in sorted(benches.items(), key=lambda item: -item[1][1]):
-        lines.append(f"| {name} | {runs} | {total / 60:.1f} | {longest:.0f} |")
+        lines.append(f"| {name} | {runs} | {total / 60:.1f} | {total / runs:.0f} | {longest:.0f} |")
     return "\n".join(lines)
 
 

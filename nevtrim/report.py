@@ -1,5 +1,7 @@
 """Results and CPU tables for the README and the datasheet, from a signoff run's output folder."""
 
+import csv
+import io
 import pathlib
 
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -23,6 +25,34 @@ def read_table(text):
     if not rows:
         raise ValueError("the table has no rows")
     return rows
+
+
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+
+def read_values(text):
+    """Rows of signoff's spec/values.csv as (row, corner, where, value, unit, netlist).
+
+    The corner is the first word of "where" ("ss_hot step_mv=6.0", "tt, sigma of 3 samples").
+    """
+    reader = csv.reader(io.StringIO(text))
+    header = next(reader, None)
+    if header != VALUE_COLUMNS:
+        raise ValueError(f"unexpected header: {header}")
+    found = []
+    for cells in reader:
+        if not cells:
+            continue
+        if len(cells) != len(VALUE_COLUMNS):
+            raise ValueError(f"a line with {len(cells)} cells, not {len(VALUE_COLUMNS)}: {cells}")
+        row, where, value, unit, netlist = cells
+        corner = where.replace(",", " ").split()[0] if where.strip() else ""
+        if not row or not corner:
+            raise ValueError(f"a line with no row or no corner: {cells}")
+        found.append((row, corner, where, float(value), unit, netlist))
+    if not found:
+        raise ValueError("the file has no values")
+    return found
 
 
 def split_row(line):

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from nevtrim.report import bench_seconds, read_table, replace_block, run_seconds, split_row
+from nevtrim.report import bench_seconds, read_table, read_values, replace_block, run_seconds, split_row
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,3 +73,25 @@ def test_replace_block_needs_both_markers_once():
         replace_block("head\n<!-- begin t -->\n", "t", "new")
     with pytest.raises(ValueError):
         replace_block(text + text, "t", "new")
+
+
+def test_values_known_answer_and_corner():
+    text = ("row,where,value,unit,netlist\n"
+            "decision_6mv,ss_hot step_mv=6.0 sample 1,0.0,,schematic\n"
+            'comparator_offset_sigma,"tt, sigma of 3 samples",0.25,mV,schematic\n')
+    values = read_values(text)
+    assert values[0][:2] == ("decision_6mv", "ss_hot") and values[0][3] == 0.0
+    assert values[1][1] == "tt" and values[1][3] == 0.25 and values[1][4] == "mV"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "row,where,value\nx,tt,1\n",
+    "row,where,value,unit,netlist\n",
+    "row,where,value,unit,netlist\nx,tt,one,mV,schematic\n",
+    "row,where,value,unit,netlist\nx,,1,mV,schematic\n",
+    "row,where,value,unit,netlist\nx,tt,1,mV\n",
+])
+def test_values_garbled_refused(text):
+    with pytest.raises(ValueError):
+        read_values(text)

@@ -1,0 +1,655 @@
+# Comparator layout in sky130A: the kit's device generators, placed and wired on explicit
+# coordinates in um. Writes build/layout/comparator.mag and comparator.gds.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [file join $root build layout]
+file mkdir $out
+
+set nfet sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set capm sky130_fd_pr__cap_mim_m3_1
+set top comparator_draw
+
+# ---- helpers
+
+proc f {v} {return [format %.3f $v]}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+    paint $layer
+}
+# wires centred on y (hw) or x (vw)
+proc hw {layer y x1 x2 {w 0.14}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+proc vw {layer x y1 y2 {w 0.14}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# via1 with its m2 pad stretched vertically (m1 too, unless m1dir is h as on gate pads), so
+# that pads on one device's drain and source stay 0.18 um apart
+proc via1 {x y {m1dir v}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    set a [expr {$m1dir eq "v" ? 0.13 : 0.16}]
+    set b [expr {$m1dir eq "v" ? 0.16 : 0.13}]
+    rect m1 [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+proc via2 {x y} {
+    box values [f [expr {$x - 0.14}]]um [f [expr {$y - 0.14}]]um [f [expr {$x + 0.14}]]um [f [expr {$y + 0.14}]]um
+    sky130::via2_draw
+}
+proc via3 {x y} {
+    box values [f [expr {$x - 0.16}]]um [f [expr {$y - 0.16}]]um [f [expr {$x + 0.16}]]um [f [expr {$y + 0.16}]]um
+    sky130::via3_draw
+}
+proc vstack {x y} {via1 $x $y; via2 $x $y}
+
+# m2 from a via1 at (x, y) to an m3 track at yt; a short one is as wide as its pads
+proc stub {x y yt} {
+    vw m2 $x $y $yt [expr {abs($yt - $y) < 0.6 ? 0.28 : 0.14}]
+    via2 $x $yt
+}
+proc drop {pt yt {m1dir v}} {
+    lassign $pt x y
+    via1 $x $y $m1dir
+    stub $x $y $yt
+}
+proc riser {x y1 y2} {
+    via2 $x $y1
+    via2 $x $y2
+    vw m2 $x $y1 $y2
+}
+# m3 tracks as tall as a via2 pad, so that pads on them leave no notch
+proc track {y x1 x2} {hw m3 $y $x1 $x2 0.34}
+
+# The generators draw at the origin whatever the box, so each device is drawn in a cell of its
+# own and placed with its diffusion centred on (x, y); the whole is flattened at the end.
+# Pads go to T: d and s for each contact, gt and gb for each finger.
+proc dev {name model x y w l args} {
+    global T top
+    set nf 1; set flip 0; set topc 1; set botc 1
+    foreach {k v} $args {set $k $v}
+    set p [sky130::${model}_defaults]
+    foreach k {w l nf topc botc} {dict set p $k [set $k]}
+    dict set p guard 0
+    load dev_$name
+    sky130::${model}_draw $p
+    box values -50um -50um 50um 50um
+    select area pdiff,ndiff
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    set cx [magic::i2u [expr {($x1 + $x2) / 2}]]
+    set cy [magic::i2u [expr {($y1 + $y2) / 2}]]
+    load $top
+    box values 0 0 0 0
+    if {$flip} {
+        getcell dev_$name h child [f [expr {-$cx}]]um [f $cy]um parent [f $x]um [f $y]um
+    } else {
+        getcell dev_$name child [f $cx]um [f $cy]um parent [f $x]um [f $y]um
+    }
+    set s [expr {$flip ? -1 : 1}]
+    set pitch [expr {$l + 0.29}]
+    set yg [expr {$w / 2.0 + ([string match *pfet* $model] ? 0.32 : 0.275)}]
+    foreach k {d s gt gb} {set T($name,$k) {}}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xc [expr {$x + $s * ($i - $nf / 2.0) * $pitch}]
+        lappend T($name,[expr {$i % 2 ? "s" : "d"}]) [list $xc $y]
+        if {$i == $nf} break
+        set xg [expr {$xc + $s * $pitch / 2.0}]
+        lappend T($name,gt) [list $xg [expr {$y + $yg}]]
+        lappend T($name,gb) [list $xg [expr {$y - $yg}]]
+    }
+}
+proc t {name term {i 0}} {global T; return [lindex $T($name,$term) $i]}
+proc tx {name term {i 0}} {return [lindex [t $name $term $i] 0]}
+proc ty {name term {i 0}} {return [lindex [t $name $term $i] 1]}
+
+# devices in a row pair: n with its gate pad on top at yg, p with its gate pad below at yg
+proc ndev {name model x w l flip yg} {
+    dev $name $model $x [expr {$yg - $w / 2.0 - 0.275}] $w $l flip $flip topc 1 botc 0
+}
+proc pdev {name model x w l flip yg} {
+    dev $name $model $x [expr {$yg + $w / 2.0 + 0.32}] $w $l flip $flip topc 0 botc 1
+}
+proc torail {name y} {vw m1 [tx $name s] $y [ty $name s] 0.23}
+# drain line of a column, from the n drain to the p drain
+proc dline {n p} {
+    via1 [tx $n d] [ty $n d]
+    via1 [tx $p d] [ty $p d]
+    vw m2 [expr {([tx $n d] + [tx $p d]) / 2.0}] [ty $n d] [ty $p d]
+}
+# gate via beside a strap at x, west (side -1) or east (+1)
+proc gvia {x side y} {
+    set xv [expr {$x + $side * 0.3}]
+    via1 $xv $y
+    hw m1 $y $x $xv 0.32
+    return $xv
+}
+
+# tap strip: diffusion, contacts (inset from the ends), li, mcon and a 0.48 um m1 rail
+proc tap {kind x1 y1 x2 y2 {inset 0.15}} {
+    if {$kind eq "n"} {set d nsd; set c nsc} else {set d psd; set c psc}
+    rect $d $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        foreach {lay e} [list $c $inset li 0.07 mcon $inset] {
+            rect $lay [expr {$x1 + $e}] [expr {$y - 0.085}] [expr {$x2 - $e}] [expr {$y + 0.085}]
+        }
+        hw m1 $y [expr {$x1 + 0.09}] [expr {$x2 - 0.09}] 0.48
+    } else {
+        set x [expr {($x1 + $x2) / 2.0}]
+        foreach {lay e} [list $c $inset li 0.07 mcon $inset] {
+            rect $lay [expr {$x - 0.085}] [expr {$y1 + $e}] [expr {$x + 0.085}] [expr {$y2 - $e}]
+        }
+        vw m1 $x [expr {$y1 + 0.09}] [expr {$y2 - 0.09}] 0.48
+    }
+}
+proc taph {kind y x1 x2 {inset 0.15}} {tap $kind $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}] $inset}
+# guard ring on the centre lines of a box; side contacts kept clear of the corners
+proc ring {kind x1 y1 x2 y2} {
+    foreach y [list $y1 $y2] {taph $kind $y [expr {$x1 - 0.145}] [expr {$x2 + 0.145}]}
+    foreach x [list $x1 $x2] {
+        tap $kind [expr {$x - 0.145}] [expr {$y1 - 0.145}] [expr {$x + 0.145}] [expr {$y2 + 0.145}] 0.45
+    }
+}
+
+load $top
+
+# ---- drive rows at the bottom: az and cmp buffers, input gates, strobe buffer, output latch
+# n row under p row; each column's gates are strapped across the channel between them.
+set yng 1.9
+set ypg 3.5
+set ymid 2.7
+set yvss 0.24
+set yvdd 6.1
+
+proc inv {n p x wn wp l flip} {
+    global nfet pfet yng ypg yvss yvdd
+    ndev $n $nfet $x $wn $l $flip $yng
+    pdev $p $pfet $x $wp $l $flip $ypg
+    vw m1 $x $yng $ypg 0.23
+    dline $n $p
+    torail $n $yvss
+    torail $p $yvdd
+}
+
+# the input gates sit under the quad, so that inp rises straight into it
+set xq 19.0
+set c(1) [expr {$xq - 11.3}]
+for {set i 2} {$i <= 6} {incr i} {set c($i) [expr {$c(1) + 1.6 * ($i - 1)}]}
+set c(7) [expr {$xq - 1.3}]
+set c(8) [expr {$xq + 1.3}]
+set c(9) [expr {$c(8) + 2.0}]
+for {set i 10} {$i <= 15} {incr i} {set c($i) [expr {$c(9) + 1.6 * ($i - 9)}]}
+
+# az chain left to right, drains east, each output jogging to the next gate
+inv XI1N XI1P $c(1) 0.42 0.84 0.15 1
+inv XI2N XI2P $c(2) 0.42 0.84 0.15 1
+inv XI3N XI3P $c(3) 0.42 0.84 0.15 1
+inv XI4N XI4P $c(4) 0.42 0.42 0.5 1
+inv XI5N XI5P $c(5) 0.42 0.42 0.5 1
+inv XI6N XI6P $c(6) 0.42 0.84 0.15 1
+foreach {a b} {1 2 2 3 3 4 4 5 5 6} {hw m2 $ymid [tx XI${a}N d] [gvia $c($b) -1 $ymid]}
+set az_gate [gvia $c(1) -1 $ymid]
+
+# input gates, mirror images of each other: ina and inb outside, inp joined between them
+ndev XSIN $nlvt $c(7) 0.42 0.15 0 $yng
+pdev XSIP $plvt $c(7) 0.42 0.35 0 $ypg
+ndev XSCN $nlvt $c(8) 0.42 0.15 1 $yng
+pdev XSCP $plvt $c(8) 0.42 0.35 1 $ypg
+foreach {n p} {XSIN XSIP XSCN XSCP} {
+    foreach k {d s} {
+        via1 [tx $n $k] [ty $n $k]
+        via1 [tx $p $k] [ty $p $k]
+        vw m2 [tx $n $k] [ty $n $k] $ymid
+        hw m2 $ymid [tx $n $k] [tx $p $k]
+        vw m2 [tx $p $k] $ymid [ty $p $k]
+    }
+}
+hw m2 $ymid [tx XSIN s] [tx XSCN s]
+proc tgate {name side y} {
+    set xv [expr {[tx $name gt] + $side * 0.7}]
+    via1 $xv $y
+    hw m1 $y [tx $name gt] $xv 0.23
+    return $xv
+}
+set sin_g [tgate XSIN -1 $yng]
+set sip_g [tgate XSIP 1 $ypg]
+set scn_g [tgate XSCN 1 $yng]
+set scp_g [tgate XSCP -1 $ypg]
+hw m2 $yng [tx XI6N d] $sin_g
+
+# cmp and strobe buffers right to left, drains west
+inv XI8N XI8P $c(9) 0.42 0.84 0.15 0
+inv XI7N XI7P $c(10) 0.42 0.84 0.15 0
+inv XI9N XI9P $c(11) 0.84 1.68 0.15 0
+hw m2 $ymid [tx XI7N d] [gvia $c(9) 1 $ymid]
+hw m2 $yng [tx XI8N d] $scn_g
+set cmp_gate [gvia $c(10) 1 $ymid]
+set strb_gate [gvia $c(11) 1 $ymid]
+
+# nand latch q = nand(s_b, qb), qb = nand(r_b, q); stacked nfets share a strap
+foreach {k i flip} {2 12 1 1 13 1 3 14 0 4 15 0} {
+    ndev XQ${k}N $nfet $c($i) 0.84 0.15 $flip $yng
+    pdev XQ${k}P $pfet $c($i) 0.84 0.15 $flip $ypg
+    vw m1 $c($i) $yng $ypg 0.23
+    torail XQ${k}P $yvdd
+}
+torail XQ2N $yvss
+torail XQ4N $yvss
+hw m1 [ty XQ2N d] [tx XQ2N d] [tx XQ1N s] 0.23
+hw m1 [ty XQ4N d] [tx XQ3N s] [tx XQ4N d] 0.23
+dline XQ1N XQ1P
+dline XQ3N XQ3P
+via1 [tx XQ2P d] [ty XQ2P d]
+via1 [tx XQ4P d] [ty XQ4P d]
+set qb_gate [gvia $c(12) -1 $ymid]
+set sb_gate [gvia $c(13) -1 $ymid]
+set rb_gate [gvia $c(14) 1 $ymid]
+set q_gate [gvia $c(15) 1 $ymid]
+
+# rails run the full width, to meet the supply risers at both ends
+taph p $yvss -2.9 45.6
+taph n $yvdd -2.9 45.6
+rect nwell -3.3 3.05 46.0 6.6
+
+# ---- OTA in a p+ ring: quad over its mirror, Caz left of them, bias row on top
+set yA1 12.0
+set yq1 17.2
+set yq2 18.8
+set L(inn) 13.1; set L(d1) 13.8; set L(inp) 14.5; set L(out) 15.2
+set U(inn) 20.9; set U(d1) 21.6; set U(inp) 22.3; set U(out) 23.0
+set ytail 24.6
+set ypts 25.3
+set ybg 26.7
+set yAvdd 30.1
+set Ax1 -1.0; set Ax2 28.0; set Ay1 10.6; set Ay2 31.0
+
+# input quad: halves of M1 and of M2 on the diagonals, one shared source (tail)
+dev XM1a $plvt [expr {$xq - 0.645}] $yq2 1 1 topc 1 botc 0
+dev XM2a $plvt [expr {$xq + 0.645}] $yq2 1 1 topc 1 botc 0 flip 1
+dev XM2b $plvt [expr {$xq - 0.645}] $yq1 1 1 topc 0 botc 1
+dev XM1b $plvt [expr {$xq + 0.645}] $yq1 1 1 topc 0 botc 1 flip 1
+vw m1 $xq $yq1 $yq2 0.23
+# dummy gates at both ends of each row, on field: no device, so the schematic needs none
+foreach y [list $yq1 $yq2] {
+    foreach s {-1 1} {
+        rect poly [expr {$xq + $s * 1.585}] [expr {$y - 0.63}] [expr {$xq + $s * 2.585}] [expr {$y + 0.63}]
+    }
+}
+# the quad's own well, ringed and tied to tail
+ring n [expr {$xq - 3.0}] 15.8 [expr {$xq + 3.0}] 20.2
+rect nwell [expr {$xq - 3.4}] 15.4 [expr {$xq + 3.4}] 20.6
+# top row up to the upper tracks, bottom row down to the lower ones
+drop [t XM1a d] $U(d1)
+drop [t XM1a gt] $U(inp) h
+drop [t XM2a gt] $U(inn) h
+drop [t XM2a d] $U(out)
+drop [t XM2b d] $L(out)
+drop [t XM2b gb] $L(inn) h
+drop [t XM1b gb] $L(inp) h
+drop [t XM1b d] $L(d1)
+
+# mirror under the quad: ABBA halves, gates strapped to the two outer (d1) drains
+dev XM3a $nfet [expr {$xq - 1.935}] $yA1 0.5 1 topc 1 botc 0
+dev XM4a $nfet [expr {$xq - 0.645}] $yA1 0.5 1 topc 1 botc 0 flip 1
+dev XM4b $nfet [expr {$xq + 0.645}] $yA1 0.5 1 topc 1 botc 0
+dev XM3b $nfet [expr {$xq + 1.935}] $yA1 0.5 1 topc 1 botc 0 flip 1
+set yg [ty XM3a gt]
+hw m1 $yg [expr {[tx XM3a d] - 0.1}] [expr {[tx XM3b d] + 0.1}] 0.23
+foreach n {XM3a XM3b} {
+    vw m1 [tx $n d] $yA1 $yg 0.23
+    torail $n $Ay1
+    drop [t $n d] $L(d1)
+}
+drop [t XM4a d] $L(out)
+
+# az switch between its two half-size dummies, beside the mirror on out and inn
+set ysw 11.3
+dev XSDO $nfet 24.2 [expr {$ysw + 0.485}] 0.42 0.15 topc 0 botc 1
+dev XSAN $nfet 25.6 [expr {$ysw + 0.695}] 0.84 0.15 topc 0 botc 1
+dev XSDN $nfet 27.0 [expr {$ysw + 0.485}] 0.42 0.15 topc 0 botc 1
+foreach {n k net} {XSDO d out XSDO s out XSAN d out XSAN s inn XSDN d inn XSDN s inn} {
+    drop [t $n $k] $L($net)
+}
+
+# inn and out tracks keep d1 or inp between them, and their risers 1 um apart
+set rx(d1) 15.2; set rx(inp) 15.8; set rx(inn) 22.4; set rx(out) 23.4
+foreach net {d1 inp inn out} {riser $rx($net) $L($net) $U($net)}
+track $L(d1) $rx(d1) [tx XM3b d]
+track $L(inp) $rx(inp) [tx XM1b gb]
+track $L(inn) [tx XM2b gb] [tx XSDN s]
+track $L(out) [tx XM2b d] [tx XSAN d]
+track $U(d1) $rx(d1) [tx XM1a d]
+track $U(inp) $rx(inp) [tx XM1a gt]
+track $U(inn) 15.5 29.3
+track $U(out) [tx XM2a d] 28.5
+
+# Caz, flipped so that its bottom plate contact faces the ring; m3 kept 1.34 um off the MIM
+set xcz 6.7
+set ycz 16.6
+load cap_caz
+set p [sky130::${capm}_defaults]
+dict set p w 12
+dict set p l 12
+sky130::${capm}_draw $p
+load $top
+box values 0 0 0 0
+getcell cap_caz h child 0 0 parent [f $xcz]um [f $ycz]um
+# top plate (inn) on m4 from the quad side, bottom plate (vss) on m3 to the ring
+via3 15.5 $U(inn)
+vw m4 15.5 20.3 $U(inn) 0.4
+hw m4 20.3 12.9 15.5 0.4
+rect m3 [expr {$Ax1 - 0.2}] [expr {$ycz - 1.0}] 0 [expr {$ycz + 1.0}]
+foreach dy {-0.6 0 0.6} {vstack $Ax1 [expr {$ycz + $dy}]}
+
+# bias row: MB between its two mirrors, all L = 2, gates on one strap (ib)
+set bx(PT) 6.2; set bx(MB) 11.4; set bx(MT) 19.0
+dev XPT $plvt $bx(PT) [expr {$ybg + 1.07}] 1.5 2 nf 2 topc 0 botc 1
+dev XMB $plvt $bx(MB) [expr {$ybg + 1.57}] 2.5 2 nf 2 topc 0 botc 1
+dev XMT $plvt $bx(MT) [expr {$ybg + 1.32}] 2 2 nf 4 topc 0 botc 1
+hw m1 $ybg [expr {[tx XPT gb 0] - 0.98}] [expr {[tx XMT gb 3] + 0.98}] 0.23
+foreach i {0 1} {vw m1 [tx XMB d $i] $ybg [ty XMB d $i] 0.23}
+foreach n {XPT XMB XMT} {
+    foreach pt $T($n,s) {vw m1 [lindex $pt 0] [lindex $pt 1] $yAvdd 0.23}
+}
+foreach pt $T(XMT,d) {drop $pt $ytail}
+track $ytail [tx XMT d 0] [tx XMT d 2]
+# MT sits over the quad: tail drops straight to the shared source and the quad's ring
+via1 $xq $yq2
+vw m2 $xq $yq2 $ytail
+via1 $xq 20.2
+foreach pt $T(XPT,d) {drop $pt $ypts}
+track $ypts [tx XPT d 0] 38.5
+taph n $yAvdd 3.0 25.0
+rect nwell 2.6 26.2 25.4 30.55
+
+ring p $Ax1 $Ay1 $Ax2 $Ay2
+
+# ---- preamp and latch in a p+ ring right of the OTA, mirrored about xb
+set xb 37.2
+set Bx1 29.8; set Bx2 44.6
+set yPL 11.6
+set yBvss 13.45
+set ybng 15.0
+set ybpg 16.6
+set ybm 15.8
+set yBvdd1 18.45
+set yLI 21.8
+set yPI 26.6
+set yBvdd2 30.0
+set B(p1lo) 12.8
+set B(o1) 14.2; set B(o2) 14.9; set B(strb_b) 15.8
+set B(x2) 19.1; set B(x1) 19.8; set B(ts) 20.5
+set B(p1) 23.8; set B(p2) 24.5
+set B(out) 28.4; set B(inn) 29.3
+
+# preamp pair at the top, next to out and inn: PI1 outer, PI2 inner, sources (pts) shared
+dev XPI1a $plvt [expr {$xb - 1.935}] $yPI 2 1 topc 1 botc 0
+dev XPI2a $plvt [expr {$xb - 0.645}] $yPI 2 1 topc 1 botc 0 flip 1
+dev XPI2b $plvt [expr {$xb + 0.645}] $yPI 2 1 topc 1 botc 0
+dev XPI1b $plvt [expr {$xb + 1.935}] $yPI 2 1 topc 1 botc 0 flip 1
+hw m1 [ty XPI2a gt] [tx XPI2a gt] [tx XPI2b gt] 0.23
+drop [t XPI1a gt] $B(out) h
+drop [t XPI1b gt] $B(out) h
+drop [list $xb [ty XPI2a gt]] $B(inn) h
+drop [t XPI1a d] $B(p1)
+drop [t XPI1b d] $B(p1)
+drop [t XPI2a d] $B(p2)
+drop [t XPI1a s] $ypts
+drop [t XPI1b s] $ypts
+track $B(out) 28.5 [tx XPI1b gt]
+track $B(inn) 29.3 $xb
+
+# latch input pair under it, same pattern: LI1 outer (gate p2), LI2 inner (gate p1)
+dev XLI1a $plvt [expr {$xb - 0.96}] $yLI 1 0.35 topc 1 botc 0
+dev XLI2a $plvt [expr {$xb - 0.32}] $yLI 1 0.35 topc 1 botc 0 flip 1
+dev XLI2b $plvt [expr {$xb + 0.32}] $yLI 1 0.35 topc 1 botc 0
+dev XLI1b $plvt [expr {$xb + 0.96}] $yLI 1 0.35 topc 1 botc 0 flip 1
+hw m1 [ty XLI2a gt] [tx XLI2a gt] [tx XLI2b gt] 0.23
+drop [t XLI1a gt] $B(p2) h
+drop [t XLI1b gt] $B(p2) h
+drop [list $xb [ty XLI2a gt]] $B(p1) h
+drop [t XLI1a d] $B(x1)
+drop [t XLI1b d] $B(x1)
+drop [t XLI2a d] $B(x2)
+drop [t XLI1a s] $B(ts)
+drop [t XLI1b s] $B(ts)
+track $B(p1) 30.5 [tx XPI1b d]
+track $B(p2) [tx XLI1a gt] 43.9
+
+# regeneration columns at pitch 1.4: LT on the axis, then LP/LN, LR1/LR2, S1/S2, LR3/LR4
+for {set i -4} {$i <= 4} {incr i} {set bc($i) [expr {$xb + 1.4 * $i}]}
+# cross-coupled pairs with drains facing the axis, output inverters with drains facing out
+foreach {n p i wn ln flip} {XLN1 XLP1 -1 0.5 0.15 1 XLN2 XLP2 1 0.5 0.15 0
+                            XS1N XS1P -3 0.42 0.3 0 XS2N XS2P 3 0.42 0.3 1} {
+    ndev $n $nfet $bc($i) $wn $ln $flip $ybng
+    pdev $p $pfet $bc($i) 1 0.15 $flip $ybpg
+    vw m1 $bc($i) $ybng $ybpg 0.23
+    dline $n $p
+    torail $n $yBvss
+}
+torail XS1P $yBvdd1
+torail XS2P $yBvdd1
+set g(-3) [gvia $bc(-3) 1 $ybm]
+set g(-1) [gvia $bc(-1) -1 $ybm]
+set g(1) [gvia $bc(1) 1 $ybm]
+set g(3) [gvia $bc(3) -1 $ybm]
+drop [t XLN1 d] $B(o1)
+stub $g(1) $ybm $B(o1)
+stub $g(-3) $ybm $B(o1)
+drop [t XLN2 d] $B(o2)
+stub $g(-1) $ybm $B(o2)
+stub $g(3) $ybm $B(o2)
+
+pdev XLT $pfet $bc(0) 0.42 0.5 0 $ybpg
+torail XLT $yBvdd1
+drop [t XLT d] $B(ts)
+track $B(ts) [tx XLI1a s] [tx XLI1b s]
+# strb_b comes up the axis, through the gap between PL1 and PL2
+via1 [tx XLT gb] [ty XLT gb]
+vw m2 [tx XLT gb] [ty XLT gb] 7.2
+via2 [tx XLT gb] $B(strb_b)
+
+# resets, gate vias lifted above the gate pad, clear of the drain line
+proc lr {name x flip side} {
+    global nfet ybng yBvss B
+    ndev $name $nfet $x 0.42 0.15 $flip $ybng
+    torail $name $yBvss
+    set xv [expr {$x + $side * 0.3}]
+    set yv [expr {$ybng + 0.45}]
+    rect m1 [expr {min($x, $xv) - 0.145}] [expr {$ybng - 0.115}] [expr {max($x, $xv) + 0.145}] [expr {$yv + 0.16}]
+    via1 $xv $yv
+    stub $xv $yv $B(strb_b)
+}
+lr XLR3 $bc(-4) 1 -1
+lr XLR1 $bc(-2) 1 -1
+lr XLR2 $bc(2) 0 1
+lr XLR4 $bc(4) 0 1
+drop [t XLR1 d] $B(o1)
+drop [t XLR2 d] $B(o2)
+drop [t XLR3 d] $B(x1)
+drop [t XLR4 d] $B(x2)
+# LP1's source is too near LI1's drain for two pads: it joins that pad on m2
+via1 [tx XLP1 s] [ty XLP1 s]
+vw m2 [tx XLP1 s] [ty XLP1 s] $B(x1)
+hw m2 $B(x1) [tx XLP1 s] [tx XLI1a d] 0.38
+drop [t XLP2 s] $B(x2)
+track $B(o1) $g(-3) $g(1)
+track $B(o2) $g(-1) $g(3)
+track $B(strb_b) [expr {$bc(-4) - 0.3}] [expr {$bc(4) + 0.3}]
+track $B(x1) [tx XLR3 d] [tx XLI1b d]
+track $B(x2) [tx XLI2a d] [tx XLR4 d]
+
+# preamp loads at the bottom, long diodes with drains facing the axis; p1 and p2 come
+# down risers at the two sides of the ring
+dev XPL1 $nfet [expr {$xb - 2.6}] $yPL 0.42 4 topc 1 botc 0 flip 1
+dev XPL2 $nfet [expr {$xb + 2.6}] $yPL 0.42 4 topc 1 botc 0
+foreach {n s} {XPL1 1 XPL2 -1} {
+    torail $n $Ay1
+    set xd [tx $n d]
+    rect m1 [expr {$xd - 0.315 * $s}] [ty $n d] [expr {$xd + 0.115 * $s}] [expr {[ty $n gt] + 0.115}]
+    drop [t $n d] $B(p1lo)
+}
+track $B(p1lo) 30.5 [tx XPL1 d]
+track $B(p1lo) [tx XPL2 d] 43.9
+riser 30.5 $B(p1lo) $B(p1)
+riser 43.9 $B(p1lo) $B(p2)
+
+# out and inn cross between the rings
+riser 28.5 $U(out) $B(out)
+riser 29.3 $U(inn) $B(inn)
+
+taph p $yBvss $Bx1 $Bx2 0.45
+taph n $yBvdd1 32.4 42.0
+taph n $yBvdd2 32.4 42.0
+rect nwell 32.2 16.2 42.2 30.35
+ring p $Bx1 $Ay1 $Bx2 $Ay2
+hw m1 12.0 $Ax2 $Bx1 0.48
+
+# ---- bus between the drive rows and the rings, then supplies
+set X(inp) 7.2; set X(strb_b) 7.2; set X(azd) 7.9; set X(r_b) 7.9; set X(azd3) 8.6; set X(s_b) 8.6
+
+vw m2 $xq $ymid $X(inp)
+via2 $xq $X(inp)
+vw m2 $rx(inp) $X(inp) $L(inp)
+via2 $rx(inp) $X(inp)
+track $X(inp) $rx(inp) $xq
+
+stub [tx XI9P d] [ty XI9P d] $X(strb_b)
+via2 $xb $X(strb_b)
+track $X(strb_b) [tx XI9P d] $xb
+
+stub $rb_gate $ymid $X(r_b)
+set xr [expr {([tx XS1N d] + [tx XS1P d]) / 2.0}]
+stub $xr [ty XS1N d] $X(r_b)
+track $X(r_b) $rb_gate $xr
+stub $sb_gate $ymid $X(s_b)
+set xs [expr {([tx XS2N d] + [tx XS2P d]) / 2.0}]
+stub $xs [ty XS2N d] $X(s_b)
+track $X(s_b) $sb_gate $xs
+
+stub [tx XI2P d] [ty XI2P d] $X(azd)
+drop [t XSAN gb] $X(azd) h
+track $X(azd) [tx XI2P d] [tx XSAN gb]
+stub [tx XI3P d] [ty XI3P d] $X(azd3)
+drop [t XSDO gb] $X(azd3) h
+drop [t XSDN gb] $X(azd3) h
+track $X(azd3) [tx XI3P d] [tx XSDN gb]
+
+# drive row tracks: azi_b and cmpd_b over the p row, q and qb over the n row
+stub [tx XI5P d] [ty XI5P d] 5.0
+stub $sip_g $ypg 5.0
+track 5.0 [tx XI5P d] $sip_g
+stub [tx XI7P d] [ty XI7P d] 5.5
+stub $scp_g $ypg 5.5
+track 5.5 $scp_g [tx XI7P d]
+stub [tx XQ2P d] [ty XQ2P d] 1.2
+stub [tx XQ1N d] [ty XQ1N d] 1.2
+stub $q_gate $ymid 1.2
+track 1.2 [tx XQ2P d] $q_gate
+stub $qb_gate $ymid 0.5
+stub [tx XQ3N d] [ty XQ3N d] 0.5
+stub [tx XQ4P d] [ty XQ4P d] 0.5
+track 0.5 $qb_gate [tx XQ4P d]
+
+# input pins on m3 pads along the bottom edge
+set ypin -0.8
+proc pinpad {x y} {
+    via2 $x $y
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+foreach x [list $az_gate $cmp_gate $strb_gate] {
+    stub $x $ymid $ypin
+    pinpad $x $ypin
+}
+foreach n {XSIN XSCN} {
+    vw m2 [tx $n d] [ty $n d] $ypin
+    pinpad [tx $n d] $ypin
+}
+
+# supply risers outside the rings: vss up the left side into the OTA ring (the latch ring
+# is strapped to it), vdd up both sides to the upper rails
+set xl_vss -2.6; set xl_vdd -1.8; set xr_vdd 45.3
+via1 $xl_vss $yvss
+vw m2 $xl_vss $yvss $Ay1 0.4
+via2 $xl_vss $Ay1
+track $Ay1 $xl_vss $Ax1
+vstack $Ax1 $Ay1
+via1 $xl_vdd $yvdd
+vw m2 $xl_vdd $yvdd $yAvdd 0.4
+via2 $xl_vdd $yAvdd
+track $yAvdd $xl_vdd 3.5
+vstack 3.5 $yAvdd
+via1 $xr_vdd $yvdd
+vw m2 $xr_vdd $yvdd $yBvdd2 0.4
+foreach y [list $yBvdd1 $yBvdd2] {
+    via2 $xr_vdd $y
+    track $y 41.5 $xr_vdd
+    vstack 41.5 $y
+}
+
+# ---- one flat cell; ports on metal in the schematic's order, internal nets named too
+flatten comparator
+load comparator
+proc name {net layer x y} {
+    box values [f [expr {$x - 0.05}]]um [f [expr {$y - 0.05}]]um [f [expr {$x + 0.05}]]um [f [expr {$y + 0.05}]]um
+    label $net c $layer
+}
+set i 0
+foreach {net layer x y} [list \
+        vdd metal1 0.0 $yvdd \
+        vss metal1 0.0 $yvss \
+        ina metal3 [tx XSIN d] $ypin \
+        inb metal3 [tx XSCN d] $ypin \
+        ib metal1 $bx(MB) $ybg \
+        az metal3 $az_gate $ypin \
+        cmp metal3 $cmp_gate $ypin \
+        strb metal3 $strb_gate $ypin \
+        q metal3 $q_gate 1.2] {
+    name $net $layer $x $y
+    port make [incr i]
+}
+foreach {net layer x y} [list \
+        tail metal2 $xq 24.0 \
+        d1 metal3 16.5 $U(d1) \
+        inp metal3 17.0 $L(inp) \
+        inn metal3 25.0 $U(inn) \
+        out metal3 25.0 $U(out) \
+        pts metal3 10.0 $ypts \
+        p1 metal3 35.0 $B(p1) \
+        p2 metal3 40.0 $B(p2) \
+        x1 metal3 33.0 $B(x1) \
+        x2 metal3 40.0 $B(x2) \
+        ts metal3 $xb $B(ts) \
+        o1 metal3 34.0 $B(o1) \
+        o2 metal3 40.5 $B(o2) \
+        strb_b metal3 30.0 $X(strb_b) \
+        r_b metal3 31.5 $X(r_b) \
+        s_b metal3 35.0 $X(s_b) \
+        azd metal3 15.0 $X(azd) \
+        azd3 metal3 15.0 $X(azd3) \
+        azi_b metal3 16.0 5.0 \
+        cmpd_b metal3 21.0 5.5 \
+        qb metal3 29.0 0.5 \
+        azd_b metal1 [tx XI1N d] [ty XI1N d] \
+        az4 metal1 [tx XI4N d] [ty XI4N d] \
+        azi metal1 [tx XI6N d] [ty XI6N d] \
+        cmpd metal1 [tx XI8N d] [ty XI8N d] \
+        nq metal1 [tx XQ2N d] [ty XQ2N d] \
+        nqb metal1 [tx XQ4N d] [ty XQ4N d]] {
+    name $net $layer $x $y
+}
+
+# signoff checks and extracts the GDS
+cd $out
+save comparator
+gds write comparator.gds
+quit -noprompt

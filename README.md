@@ -25,7 +25,9 @@ on Chip Learning" (Vidal-Verdu, Navas, Rodriguez-Vazquez), section 3, Fig. 3(b).
 
 ## Results
 
-Every circuit figure below is from the schematic: no block is drawn yet. The rows of the
+The comparator is drawn (layout/comparator.tcl, built by `make layout`) and every bench that holds
+it simulates its layout, extracted with capacitance; every other block is still a schematic, so
+the figures below are "met on the schematic" where any schematic block takes part. The rows of the
 specification come first, then the project's own rows for the block budgets. Misses and parts
 not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -58,12 +60,13 @@ ten at the three corners (about an hour on one core); its record is in doc/failu
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: comparator, diffstage, rectifier, dac, bias (netlisted by `make`) |
+| layout/ | the comparator's layout, a Magic script on the kit's device generators (`make layout`) |
 | spice/ | nevtrim_core.spice (decision core, phase drivers, core with the DAC); search_bridge.spice (the co-simulated logic) |
 | rtl/ | search.sv and its co-simulation wrapper |
 | benches/ | ngspice decks, one per figure group, and their measurement scripts |
 | nevtrim/ | measurement code used by the benches |
 | tests/ | tests of the measurement code; tests/cases holds the logic's self-check and the co-simulation deck |
-| signoff/ | nevtrim.toml (configuration), the locked limits, pending |
+| signoff/ | nevtrim.toml (the whole circuit), comparator.toml (the drawn comparator alone), the locked limits, pending |
 | doc/ | datasheet, design review, design failures, and the scripts that write the result tables and plots |
 
 ## CPU time

@@ -5,7 +5,8 @@ mid-code and keeps a step only when |F-T| fell, F being the channel output and T
 level. The decision core rectifies before it subtracts, so the difference stage's offset acts
 alike on the two samples that each decision compares, and an auto-zeroed regenerative
 comparator makes the decision. Supply 1.62 to 1.98 V, -40 to 125 C, 10 MHz clock. Every figure
-below is from the schematic (no block is drawn yet); each names the run that made it.
+below names the run that made it; the comparator is drawn and simulated extracted, every other
+block is a schematic.
 
 ## Pins of nevtrim_core
 
@@ -68,7 +69,26 @@ their select can change twice within a few ns at the ph3 edge.
 <!-- begin figures -->
 <!-- end figures -->
 
+## Crossings
+
+The specification's crossings of process, supply, temperature and passives, run outside CI by
+`make crossings`: slow and hot at low supply, fast and hot at low supply, fast and cold at high
+supply, and passives against transistors (slow at -40 C with resistors and capacitors low, fast at
+125 C with them high).
+
+<!-- begin crossings -->
+<!-- end crossings -->
+
 ## Area
 
-No block is drawn yet, so no area is stated. The MIM capacitors alone take about 24,000 um2 (the
-vr and vcm decoupling in the bias block and the dac's 22 pF).
+The comparator is drawn: comparator.area_um2 = 1597.1 (49.3 x 32.4 um), from `signoff run
+signoff/comparator.toml` on the commit that drew it. The other blocks are not drawn yet; their MIM
+capacitors alone take about 24,000 um2 (the vr and vcm decoupling in the bias block and the dac's
+22 pF).
+
+![comparator layout](comparator_layout.png)
+
+The comparator's layout (doc/layout_png.py): left, the OTA in its p+ ring, with the bias row on top,
+the input pair as a common-centroid quad with poly dummies over its nfet mirror, and Caz beside
+them; right, the preamp and latch in their own ring, mirrored about one axis; along the bottom,
+the drive rows (auto-zero and compare buffers, input gates, strobe buffer, output latch).

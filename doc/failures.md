@@ -233,7 +233,14 @@ node, vcm, vr, ib_dif, nb, pb, vpc) at their working values, and the transient o
 straight away (10 us in steps of 100 ns), skipping the two methods that fail in every run. The
 five decision runs then decide every case: samples 14 and 29 at tt with 4.65 and 4.68 mV to
 spare, 3 and 21 at ff_hot with 4.27 and 3.60 mV, and sample 1 at tt with 4.29 mV where
-it had 4.31 mV, sample 17 at ss_cold with 4.26 mV where it had 4.25 mV.
+it had 4.31 mV, sample 17 at ss_cold with 4.26 mV where it had 4.25 mV. In the CI run of 2026-12-21 on commit
+6f18c27, five more decision runs at tt (samples 2, 13, 18, 20 and 21) gave no value: where the
+co-simulated logic's outputs change after the first operating point, ngspice solves a second
+one, and that second transient operating point stopped with "timestep too small" at the stage's
+node tnb. Fix: steps of 10 ns in the decision bench's transient operating point, which then
+needs no second one; those five samples and sample 1 at each corner decide every case (least
+margin 3.93 mV, sample 2 at tt). comp_offset, which holds no event-driven device, solves one
+operating point, and all of its 30 runs in that CI run gave a value.
 
 **The decision core is not ready for microseconds after power-up.** With the supplies ramped
 from zero in 20 ns at the start of the decision bench (tt, sample 1), vcm and vr rise with
@@ -275,3 +282,32 @@ held -100 mV and rd_b read 0.40 V, below the comparator's 0.45 V. That frame mak
 but the comparator still auto-zeroes on rd_b there. Fix: the logic marks the sign frame
 (sign_frame), and the phase drivers keep Cb from tracking in it, so rd_b reads vr; the least
 input at ss_cold is now 0.48 V.
+
+## Comparator layout
+
+**LVS property error on the latch's input pair (w 4 against 2).** Each half of the pair had been
+drawn at the device's full width. Fix: halves at W/2, 1 um each.
+
+**Magic DRC capm.11 next to Caz.** Metal 3 risers of the quad and the tracks above and below it ran
+within 1.34 um of the MIM capacitor's layer. Fix: Caz moved to x = 6.7, y = 16.6 um, and the azd and
+azd3 tracks lowered to 7.9 and 8.6 um.
+
+**Metal notches under pads.** Via pads taller than the wires they sat on left m1 and m3 notches.
+Fix: m3 tracks 0.34 um wide, gate vias on flat m1 pads, and m2 stubs as wide as their pads.
+
+**Unequal loads on the latch's two sides.** The o2 track ran over the latch's vss rail. Fix: o2
+moved to y = 14.9 um; o1 and o2 extract at 4.43 and 4.34 fF.
+
+## Decision threshold: read path and comparator
+
+**Threshold against the drive edges, at the converged settings.** With the half-phase enables'
+edges at 0.1 ns in place of 1 ns, comp_offset's samples 1 to 8 at tt (schematic, from the
+run folders of the CI run of 2026-12-21 on commit 6f18c27) read -1.125, -0.875, -1.125, -1.375,
+-0.375, -1.375, -1.125 and -1.875 mV, against -1.125, -0.875, -1.375, -1.375, -0.125, -1.625,
+-1.375 and -2.125 mV: 0.25 mV apart at most, two steps of its resolution. No order of the
+auto-zero switch, the input switches and the strobe at a hand-over shows in the threshold at
+that resolution.
+
+
+<!-- begin threshold -->
+<!-- end threshold -->
