@@ -73,13 +73,13 @@ test: cosim-check cosim-smoke
 convergence: all
 	python3 benches/convergence.py tt ss_cold ff_hot
 
-# the specification's crossings, outside CI: each block's shortest bench, one mismatch sample,
+# the specification's crossings, outside CI: each block's shortest bench, two mismatch samples,
 # and one calibration where the comparator inputs come nearest their floor; the datasheet's
 # crossings table is written from these folders by doc/crossings.py
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_cold_passives_low,ff_hot_passives_high
 crossings: all
 	-signoff sim benches/crossings.toml rectifier az_loop startup diffstage dac comp_offset decision \
-		--corner $(CROSSINGS) --samples 1 -j $(shell nproc) --out $(BUILD)/crossings/blocks
+		--corner $(CROSSINGS) --samples 2 -j $(shell nproc) --out $(BUILD)/crossings/blocks
 	-signoff sim benches/crossings.toml search --corner ff_hot_low --at offset_mv=37 -j 1 \
 		--out $(BUILD)/crossings/search
 	python3 doc/crossings.py $(BUILD)/crossings "crossings run of $$(date +%F) on commit $$(git rev-parse --short HEAD)"

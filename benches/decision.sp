@@ -14,9 +14,9 @@
 * from a sign of at least 94 mV; only a 1 mV "before" value may follow a 1 mV sign.
 *
 * The operating point is ngspice's transient one, 10 us from supplies at zero in steps of
-* 10 ns, with node sets that start the bias; Newton's and source stepping's attempts are
-* skipped. With steps of 100 ns the event-driven logic's second operating point failed in some
-* samples (doc/failures.md).
+* 10 ns, with node sets that start the bias and clear the comparators' output latches; Newton's
+* and source stepping's attempts are skipped. With steps of 100 ns the event-driven logic's
+* second operating point failed in some samples (doc/failures.md).
 *
 * Figures:
 *   wrong            decisions that differ from the expected one, read from q_dec just
@@ -81,6 +81,9 @@ xlogic vddl 0 clk rst_n start q_dec q_sign code4 code3 code2 code1 code0
 .nodeset v(xdut.xbias.vbn)=0.55 v(xdut.xbias.vbp)=0.7 v(xdut.xbias.x)=0 v(xdut.vcm)={vdd/3}
 + v(xdut.vr)={0.3*vdd} v(xdut.ib_dif)={vdd-0.6} v(xdut.xstage.nb)=0.59
 + v(xdut.xstage.pb)={vdd-1.3} v(xdut.xstage.vpc)={vdd-0.9}
+* and both comparators' output latches low, as the logic's reset leaves its own inputs, so that
+* the event-driven logic finds nothing new after the first operating point
+.nodeset v(q_dec)=0 v(xdut.xdec.qb)={vdd} v(q_sign)=0 v(xdut.xsign.qb)={vdd}
 
 .options klu
 .tran 5n 4430n

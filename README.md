@@ -25,9 +25,8 @@ on Chip Learning" (Vidal-Verdu, Navas, Rodriguez-Vazquez), section 3, Fig. 3(b).
 
 ## Results
 
-The comparator is drawn (layout/comparator.tcl, built by `make layout`) and every bench that holds
-it simulates its layout, extracted with capacitance; every other block is still a schematic, so
-the figures below are "met on the schematic" where any schematic block takes part. The rows of the
+Every circuit figure below is from the schematic. The comparator is drawn (layout/comparator.tcl,
+built by `make layout`) but not yet extracted into the benches. The rows of the
 specification come first, then the project's own rows for the block budgets. Misses and parts
 not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -66,7 +65,7 @@ ten at the three corners (about an hour on one core); its record is in doc/failu
 | benches/ | ngspice decks, one per figure group, and their measurement scripts |
 | nevtrim/ | measurement code used by the benches |
 | tests/ | tests of the measurement code; tests/cases holds the logic's self-check and the co-simulation deck |
-| signoff/ | nevtrim.toml (the whole circuit), comparator.toml (the drawn comparator alone), the locked limits, pending |
+| signoff/ | nevtrim.toml (configuration), the locked limits, pending |
 | doc/ | datasheet, design review, design failures, and the scripts that write the result tables and plots |
 
 ## CPU time
@@ -74,4 +73,7 @@ ten at the three corners (about an hour on one core); its record is in doc/failu
 <!-- begin cpu -->
 <!-- end cpu -->
 
-The tables above are written by `doc/results.py` from the output folder of a CI run.
+The tables above are written by `doc/results.py` from the output folder of a CI run. The
+project's budgets are 90 s for one decision run and 5 minutes for one search run on one core, and
+240 core-minutes for the whole of CI; the decision runs and CI are over theirs, which stands in
+signoff/pending with the three attempts recorded in doc/failures.md.

@@ -5,8 +5,8 @@ mid-code and keeps a step only when |F-T| fell, F being the channel output and T
 level. The decision core rectifies before it subtracts, so the difference stage's offset acts
 alike on the two samples that each decision compares, and an auto-zeroed regenerative
 comparator makes the decision. Supply 1.62 to 1.98 V, -40 to 125 C, 10 MHz clock. Every figure
-below names the run that made it; the comparator is drawn and simulated extracted, every other
-block is a schematic.
+below is from the schematic; each names the run that made it. The comparator is drawn but not yet
+simulated extracted.
 
 ## Pins of nevtrim_core
 
@@ -81,10 +81,10 @@ supply, and passives against transistors (slow at -40 C with resistors and capac
 
 ## Area
 
-The comparator is drawn: comparator.area_um2 = 1597.1 (49.3 x 32.4 um), from `signoff run
-signoff/comparator.toml` on the commit that drew it. The other blocks are not drawn yet; their MIM
-capacitors alone take about 24,000 um2 (the vr and vcm decoupling in the bias block and the dac's
-22 pF).
+The comparator is drawn, 49.3 x 32.4 um (1597 um2 by signoff's DRC and LVS run of its layout on
+commit 37cb536; that configuration waits until the extracted comparator holds every decision
+row). The other blocks are not drawn yet; their MIM capacitors alone take about 24,000 um2 (the vr
+and vcm decoupling in the bias block and the dac's 22 pF).
 
 ![comparator layout](comparator_layout.png)
 
