@@ -31,6 +31,38 @@ specification come first, then the project's own rows for the block budgets. Mis
 not built yet are listed in `signoff/pending`, which CI prints.
 
 <!-- begin results -->
+Figures of CI run of 2026-12-21 on commit 62bc59f, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
+
+| row | limit | worst | unit | where | status |
+|---|---|---|---|---|---|
+| Wrong decisions for changes in \|F-T\| of at least 6 mV at the channel input, in each of 30 mismatch samples at every corner (extracted comparator) | at most 0 | 0 |  | tt step_mv=6 sample 1 | met on the schematic |
+| Wrong decisions for changes in \|F-T\| of 3 mV at the channel input, every corner (extracted comparator) | at most 0 | 0 |  | tt step_mv=3 | met on the schematic (stretch) |
+| Rectifier symmetry \|\|+v\| - \|-v\|\| for F-T = +-v, v from 10 to 250 mV, referred to the channel input (schematic) | at most 2 | 0.67106 | mV | ss_cold | met on the schematic |
+| Phase margin of the comparator's auto-zero follower loop (extracted) | at least 55 | 87.366 | deg | ss_cold | met on the schematic |
+| Bias generator start-up: from the supply at 90% to the bias current at half its typical value, for supply ramps of 0.1 and 100 us | at most 5 | 0.16789 | us | ss_cold ramp_us=0.1 | met on the schematic |
+| Residual comparator offset sigma after auto-zero, 30 mismatch samples (extracted) | at most 1 | 0.66225 | mV | tt, sigma of 30 samples | met on the schematic (stretch) |
+| Final code within 1 LSB of the code that minimises \|F-T\|, +37 mV sensor offset, typical corner | at most 1 | 0 |  | tt offset_mv=37 | met on the schematic |
+| Final code within 1 LSB of the code that minimises \|F-T\|, sensor offsets -100, +37, +100 mV | at most 1 | 1 |  | tt offset_mv=-100 | met on the schematic |
+| Decisions taken until the search ends, sensor offsets -100, +37, +100 mV | at most 24 | 16 |  | ss_cold offset_mv=-100 | met on the schematic |
+| Average supply current during calibration, from the transient, typical corner | at most 200 | 143.47 | uA | tt offset_mv=37 | met on the schematic |
+| Lowest input of either comparator at its auto-zero end and at its strobe, over the calibration | at least 0.45 | 0.47066 | V | ss_cold offset_mv=100 | met on the schematic |
+| Highest input of either comparator at its auto-zero end and at its strobe, over the calibration | at most 0.75 | 0.71607 | V | ff_hot offset_mv=100 | met on the schematic |
+| Model start-ups that end within 1 LSB of the code that minimises \|F-T\|, of 1000 with offsets uniform over +-120 mV; parameters from block runs at the same corner | at least 99 |  | % |  | not measured |
+| Model decision threshold against the transistors', worst absolute difference near the null and near 100 mV | at most 1 |  | mV |  | not measured |
+| Failures of the self-checking search bench around the model | at most 0 |  |  |  | not measured |
+| Output bits unknown after reset, in Icarus | at most 0 |  |  |  | not measured |
+| Worst setup slack of the routed search logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
+| Worst hold slack of the routed search logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
+| Violations left by the detailed router | at most 0 |  |  |  | not measured |
+| Decision cases near +-100 mV whose sgn_b, while Cb tracks, is not the sign of the "before" F - T | at most 0 | 0 |  | tt step_mv=3 | met on the schematic |
+| Spans where two switch drives that share a node are both on, drives from kit flip-flops | at most 0 | 0 |  | tt | met on the schematic |
+| Time a switch drive is on outside its half-phases (a fall may lag by 2 ns) | at most 0 | 0.0385 | ns | ss_cold | missed on the schematic |
+| Difference stage gain error \|G - 1\| over +-130 mV (block budget) | at most 10 | 5.43 | % | ff_hot | met on the schematic |
+| Least margin from triode of any stacked device of the difference stage, inputs at VDD/2 +- 70 mV (block budget) | at least 50 | 54.844 | mV | ff_hot | met on the schematic |
+| Least margin from triode of any stacked device of the difference stage, T at VDD/2 and F at VDD/2 +- 250 mV through the rectifier's swap (block budget) | at least 50 | 53.72 | mV | ss_cold | met on the schematic |
+| Difference stage output common mode against VDD/3 (block budget) | at most 20 | 2.5191 | mV | ss_cold | met on the schematic |
+| Trim dac integral non-linearity (block budget) | at most 0.5 | 0.083087 | LSB | ff_hot | met on the schematic |
+| Trim dac settling to 0.1 LSB after a one-code step into 0.2 pF (block budget) | at most 50 | 37.6 | ns | ss_cold | met on the schematic |
 <!-- end results -->
 
 ## Use
@@ -71,6 +103,19 @@ ten at the three corners (about an hour on one core); its record is in doc/failu
 ## CPU time
 
 <!-- begin cpu -->
+CPU time of each bench in CI run of 2026-12-21 on commit 62bc59f: the wall time of each single-threaded ngspice run, summed over the bench's runs. The whole `.ci/run` took 65.9 minutes and 418 core-minutes (user and system time of all its processes).
+
+| bench | runs | core-minutes | mean run (s) | longest run (s) |
+|---|---|---|---|---|
+| decision | 93 | 299.4 | 193 | 238 |
+| comp_offset | 30 | 54.5 | 109 | 130 |
+| search | 9 | 33.7 | 224 | 281 |
+| phases | 3 | 21.7 | 434 | 1006 |
+| rectifier | 3 | 8.8 | 176 | 186 |
+| dac | 3 | 2.2 | 44 | 48 |
+| diffstage | 3 | 0.4 | 8 | 12 |
+| az_loop | 3 | 0.1 | 2 | 3 |
+| startup | 6 | 0.1 | 1 | 2 |
 <!-- end cpu -->
 
 The tables above are written by `doc/results.py` from the output folder of a CI run. The

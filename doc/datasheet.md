@@ -67,6 +67,38 @@ their select can change twice within a few ns at the ph3 edge.
 ## Figures
 
 <!-- begin figures -->
+Figures of CI run of 2026-12-21 on commit 62bc59f, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
+
+| row | limit | worst | unit | where | status |
+|---|---|---|---|---|---|
+| Wrong decisions for changes in \|F-T\| of at least 6 mV at the channel input, in each of 30 mismatch samples at every corner (extracted comparator) | at most 0 | 0 |  | tt step_mv=6 sample 1 | met on the schematic |
+| Wrong decisions for changes in \|F-T\| of 3 mV at the channel input, every corner (extracted comparator) | at most 0 | 0 |  | tt step_mv=3 | met on the schematic (stretch) |
+| Rectifier symmetry \|\|+v\| - \|-v\|\| for F-T = +-v, v from 10 to 250 mV, referred to the channel input (schematic) | at most 2 | 0.67106 | mV | ss_cold | met on the schematic |
+| Phase margin of the comparator's auto-zero follower loop (extracted) | at least 55 | 87.366 | deg | ss_cold | met on the schematic |
+| Bias generator start-up: from the supply at 90% to the bias current at half its typical value, for supply ramps of 0.1 and 100 us | at most 5 | 0.16789 | us | ss_cold ramp_us=0.1 | met on the schematic |
+| Residual comparator offset sigma after auto-zero, 30 mismatch samples (extracted) | at most 1 | 0.66225 | mV | tt, sigma of 30 samples | met on the schematic (stretch) |
+| Final code within 1 LSB of the code that minimises \|F-T\|, +37 mV sensor offset, typical corner | at most 1 | 0 |  | tt offset_mv=37 | met on the schematic |
+| Final code within 1 LSB of the code that minimises \|F-T\|, sensor offsets -100, +37, +100 mV | at most 1 | 1 |  | tt offset_mv=-100 | met on the schematic |
+| Decisions taken until the search ends, sensor offsets -100, +37, +100 mV | at most 24 | 16 |  | ss_cold offset_mv=-100 | met on the schematic |
+| Average supply current during calibration, from the transient, typical corner | at most 200 | 143.47 | uA | tt offset_mv=37 | met on the schematic |
+| Lowest input of either comparator at its auto-zero end and at its strobe, over the calibration | at least 0.45 | 0.47066 | V | ss_cold offset_mv=100 | met on the schematic |
+| Highest input of either comparator at its auto-zero end and at its strobe, over the calibration | at most 0.75 | 0.71607 | V | ff_hot offset_mv=100 | met on the schematic |
+| Model start-ups that end within 1 LSB of the code that minimises \|F-T\|, of 1000 with offsets uniform over +-120 mV; parameters from block runs at the same corner | at least 99 |  | % |  | not measured |
+| Model decision threshold against the transistors', worst absolute difference near the null and near 100 mV | at most 1 |  | mV |  | not measured |
+| Failures of the self-checking search bench around the model | at most 0 |  |  |  | not measured |
+| Output bits unknown after reset, in Icarus | at most 0 |  |  |  | not measured |
+| Worst setup slack of the routed search logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
+| Worst hold slack of the routed search logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
+| Violations left by the detailed router | at most 0 |  |  |  | not measured |
+| Decision cases near +-100 mV whose sgn_b, while Cb tracks, is not the sign of the "before" F - T | at most 0 | 0 |  | tt step_mv=3 | met on the schematic |
+| Spans where two switch drives that share a node are both on, drives from kit flip-flops | at most 0 | 0 |  | tt | met on the schematic |
+| Time a switch drive is on outside its half-phases (a fall may lag by 2 ns) | at most 0 | 0.0385 | ns | ss_cold | missed on the schematic |
+| Difference stage gain error \|G - 1\| over +-130 mV (block budget) | at most 10 | 5.43 | % | ff_hot | met on the schematic |
+| Least margin from triode of any stacked device of the difference stage, inputs at VDD/2 +- 70 mV (block budget) | at least 50 | 54.844 | mV | ff_hot | met on the schematic |
+| Least margin from triode of any stacked device of the difference stage, T at VDD/2 and F at VDD/2 +- 250 mV through the rectifier's swap (block budget) | at least 50 | 53.72 | mV | ss_cold | met on the schematic |
+| Difference stage output common mode against VDD/3 (block budget) | at most 20 | 2.5191 | mV | ss_cold | met on the schematic |
+| Trim dac integral non-linearity (block budget) | at most 0.5 | 0.083087 | LSB | ff_hot | met on the schematic |
+| Trim dac settling to 0.1 LSB after a one-code step into 0.2 pF (block budget) | at most 50 | 37.6 | ns | ss_cold | met on the schematic |
 <!-- end figures -->
 
 ## Crossings
@@ -81,9 +113,9 @@ supply, and passives against transistors (slow at -40 C with resistors and capac
 
 ## Area
 
-The comparator is drawn, 49.3 x 32.4 um (1597 um2 by signoff's DRC and LVS run of its layout on
-commit 37cb536; that configuration waits until the extracted comparator holds every decision
-row). The other blocks are not drawn yet; their MIM capacitors alone take about 24,000 um2 (the vr
+The comparator is drawn, 49.3 x 32.4 um: 1597 um2 in a trial `signoff run` of a configuration of
+its own (kind analog) on the layout of commit 37cb536, whose DRC, LVS and extraction passed. That
+configuration waits until the extracted comparator holds every decision row (signoff/pending). The other blocks are not drawn yet; their MIM capacitors alone take about 24,000 um2 (the vr
 and vcm decoupling in the bias block and the dac's 22 pF).
 
 ![comparator layout](comparator_layout.png)

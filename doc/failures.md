@@ -240,7 +240,12 @@ one, and that second transient operating point stopped with "timestep too small"
 node tnb. Fix: steps of 10 ns in the decision bench's transient operating point, which then
 needs no second one; those five samples and sample 1 at each corner decide every case (least
 margin 3.93 mV, sample 2 at tt). comp_offset, which holds no event-driven device, solves one
-operating point, and all of its 30 runs in that CI run gave a value.
+operating point, and all of its 30 runs in that CI run gave a value. With the comparator extracted (CI run of
+2026-12-21 on commit 37cb536) the second operating point still came in most runs at ff_hot, and
+failed once (sample 23): the logic's inputs worse and sgn read the comparators' output latches,
+which the operating point leaves in either state. Fix: node sets that also clear both output
+latches (q low, qb high), as the logic's reset expects; the failing samples then solve one
+operating point or two, all successfully.
 
 **The decision core is not ready for microseconds after power-up.** With the supplies ramped
 from zero in 20 ns at the start of the decision bench (tt, sample 1), vcm and vr rise with
@@ -252,9 +257,13 @@ eight cases in samples 14 and 29 at tt and sample 3 at ff_hot. The search's star
 the references and the stage; that wait is not measured yet (signoff/pending), and the benches
 start from the settled operating point.
 
-**A decision run takes four minutes in CI against its budget of 90 s.** In the CI run of 2026-12-21
-(eight runs at a time on eight cores) a decision run took 238 s on average and a search run up to
-528 s, and the whole of CI 525 core-minutes. Three attempts, measured on the decision bench
+**A decision run takes three minutes in CI against its budget of 90 s.** In the CI run of
+2026-12-21 on commit 62bc59f (eight runs at a time on eight cores) a decision run took 193 s on
+average and a search run up to 281 s, and the whole of CI 418 core-minutes against 240. The
+phases bench's run at ss_cold took 1006 s, most of it in ngspice's transient operating point
+(steps of 100 ns, no node sets). In a trial with the decision bench's node sets and steps of 10 ns
+the run at ss_cold finished within four minutes; its figures were not compared, and the bench
+keeps its settings for now. Three attempts, measured on the decision bench
 at tt:
 1. Simulator settings: trtol 7 with device bypass at reltol = 1e-4 took 146 s for a whole run
    where reltol = 1e-4 alone took 243 s (table above); both settings are as accurate.
@@ -274,7 +283,9 @@ the wrong sign (its residual offset is of that size), so Cb held -1 mV and the c
 test. Nothing in the circuit is wrong: a one-LSB step across zero must start within one LSB of
 zero, and the sign there is as good as the sign comparator. The bench now prints such cases as
 cross_sign_wrong, and the row decision_sign_order holds only the cases near +-100 mV, whose sign
-the case order fixes; the 6 mV requirement is carried without that help by those four cases.
+the case order fixes; the 6 mV requirement is carried without that help by those four cases. In the CI
+run of 2026-12-21 on commit 62bc59f at 6 mV, a crossing case took a turned sign in 2 of 30 samples
+at tt, 23 of 30 at ss_cold and 11 of 30 at ff_hot; every case was still decided right.
 
 **Decision comparator input at 0.40 V in the sign frame.** The logic leaves reset with sgn_b
 low, so in the sign frame Cb tracked F - T crossed whatever its sign: with +100 mV at ss_cold it
@@ -298,6 +309,16 @@ Fix: m3 tracks 0.34 um wide, gate vias on flat m1 pads, and m2 stubs as wide as 
 **Unequal loads on the latch's two sides.** The o2 track ran over the latch's vss rail. Fix: o2
 moved to y = 14.9 um; o1 and o2 extract at 4.43 and 4.34 fF.
 
+**Extracted, the decision comparator calls a 4 mV held difference "not worse" at ff_hot.** With
+the drawn comparator extracted into every bench (CI run of 2026-12-21 on commit 37cb536, stopped
+after 89 of 93 decision runs), samples 4, 13 and 14 at ff_hot decided the crossing case -1 to
+7 mV "not worse" with rd_a - rd_b of 4.37, 3.80 and 4.22 mV held the right way, while the same
+samples on the schematic decided every case; the missed "worse" kept the first calibration
+running, so the second never started and five cases counted wrong. The drawn nets carry 7 to
+26 fF where the schematic estimated 1 to 2 fF (inn 26 fF, 17 of it to vss around Caz; inn to out
+3.4 fF). Open: the comparator stays a schematic in the benches, and the layout in signoff/pending,
+until the extracted comparator holds every decision row.
+
 ## Decision threshold: read path and comparator
 
 **Threshold against the drive edges, at the converged settings.** With the half-phase enables'
@@ -309,5 +330,52 @@ auto-zero switch, the input switches and the strobe at a hand-over shows in the 
 that resolution.
 
 
+**comp_offset and the decision bench on the same samples.** The decision bench's held differences
+give the read path's part of the threshold, sample by sample, and comp_offset gives the whole of
+it, which adds the decision comparator's own residual offset; both hold at the converged
+settings. Over the 30 samples at tt the two agree on the mean within 0.21 mV (-0.79 and
+-1.00 mV), so the systematic part is the read path's. The comparator's own part spreads with a
+sigma of 0.59 mV, more than the read path's 0.36 mV: most of comp_offset's sample-to-sample
+spread is the comparator's residual offset after auto-zero, not the read path.
+
 <!-- begin threshold -->
+Written by doc/threshold.py from the CI run of 2026-12-21 on commit 62bc59f, tt, 30 mismatch samples. Read path: theta from the decision bench's held differences in the cases near +-100 mV (6 mV steps). Whole: comp_offset's threshold (0.125 mV resolution), which adds the decision comparator's own residual offset.
+
+| | read path (mV) | whole (mV) | whole - read path (mV) |
+|---|---|---|---|
+| mean | -0.79 | -1.00 | -0.21 |
+| sigma | +0.36 | +0.66 | +0.59 |
+
+| sample | read path (mV) | whole (mV) | difference (mV) |
+|---|---|---|---|
+| 1 | -0.89 | -1.125 | -0.24 |
+| 2 | -1.07 | -0.875 | +0.20 |
+| 3 | -0.82 | -1.375 | -0.55 |
+| 4 | -0.60 | -1.375 | -0.78 |
+| 5 | -0.26 | -0.125 | +0.13 |
+| 6 | -0.97 | -1.625 | -0.65 |
+| 7 | -0.92 | -1.375 | -0.45 |
+| 8 | -1.09 | -2.125 | -1.03 |
+| 9 | -1.26 | -1.875 | -0.62 |
+| 10 | -0.88 | -0.375 | +0.50 |
+| 11 | -1.21 | -0.375 | +0.84 |
+| 12 | -1.06 | -0.625 | +0.44 |
+| 13 | -0.04 | -0.125 | -0.08 |
+| 14 | -0.32 | -0.875 | -0.55 |
+| 15 | -0.15 | -0.375 | -0.23 |
+| 16 | -1.32 | +0.125 | +1.45 |
+| 17 | -0.34 | -0.875 | -0.53 |
+| 18 | -0.71 | -1.125 | -0.42 |
+| 19 | -0.97 | -0.625 | +0.35 |
+| 20 | -0.59 | -0.875 | -0.28 |
+| 21 | -1.20 | -2.125 | -0.92 |
+| 22 | -0.91 | -1.625 | -0.71 |
+| 23 | -0.50 | -0.625 | -0.12 |
+| 24 | -1.33 | -2.125 | -0.79 |
+| 25 | -0.57 | -0.125 | +0.44 |
+| 26 | -0.76 | -1.625 | -0.86 |
+| 27 | -0.82 | -0.375 | +0.44 |
+| 28 | -0.97 | -1.875 | -0.91 |
+| 29 | -0.30 | -0.625 | -0.32 |
+| 30 | -0.90 | -0.875 | +0.03 |
 <!-- end threshold -->
