@@ -109,6 +109,28 @@ supply, and passives against transistors (slow at -40 C with resistors and capac
 125 C with them high).
 
 <!-- begin crossings -->
+Written by doc/crossings.py from the crossings run of 2026-12-21 on commit 30bc34e (`make crossings`; schematic). Each cell holds every value printed at that crossing; the last column is signoff's verdict over the crossings.
+
+| row | unit | ss_hot | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high | verdict |
+|---|---|---|---|---|---|---|---|
+| decision_6mv |  | 0 (step_mv=6 sample 1), 0 (step_mv=6 sample 2) | 0 (step_mv=6 sample 1), 0 (step_mv=6 sample 2) | 0 (step_mv=6 sample 1), 0 (step_mv=6 sample 2) | 0 (step_mv=6 sample 1), 0 (step_mv=6 sample 2) | 0 (step_mv=6 sample 1), 0 (step_mv=6 sample 2) | met on the schematic |
+| decision_3mv |  | 0 (step_mv=3) | 0 (step_mv=3) | 0 (step_mv=3) | 0 (step_mv=3) | 0 (step_mv=3) | met on the schematic (stretch) |
+| rectifier_symmetry | mV | 0.5989 | 0.1407 | 1.099 | 0.4374 | 0.1233 | met on the schematic |
+| az_phase_margin | deg | 89.76 | 91.65 | 90 | 85.96 | 92.51 | met on the schematic |
+| bias_startup | us | 0.1542 (ramp_us=0.1), 0 (ramp_us=100) | 0.116 (ramp_us=0.1), 0 (ramp_us=100) | 0.0586 (ramp_us=0.1), 0 (ramp_us=100) | 0.1683 (ramp_us=0.1), 0 (ramp_us=100) | 0.0649 (ramp_us=0.1), 0 (ramp_us=100) | met on the schematic |
+| decision_sign_order |  | 0 (step_mv=3) | 0 (step_mv=3) | 0 (step_mv=3) | 0 (step_mv=3) | 0 (step_mv=3) | met on the schematic |
+| stage_gain | % | 3.62 | 3.846 | 5.366 | 1.706 | 5.866 | met on the schematic |
+| stage_headroom | mV | 46.47 | 53.98 | 73.09 | 54.41 | 62.71 | missed on the schematic |
+| stage_headroom_250 | mV | 43.94 | 52.56 | 71.05 | 40.78 | 62.83 | missed on the schematic |
+| stage_common_mode | mV | 1.785 | 2.061 | 0.07942 | 3.555 | 1.377 | met on the schematic |
+| dac_inl | LSB | 0.1608 | 0.08516 | 29.12 | 0.1196 | 0.1587 | missed on the schematic |
+| dac_settling | ns | 27.8 | 22 | 400 | 35.6 | 21.6 | missed on the schematic |
+| search_tt |  | not run | 0 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
+| search_all |  | not run | 0 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
+| search_decisions |  | not run | 7 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
+| supply_current | uA | not run | 191.1 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
+| comparator_cm_low | V | not run | 0.4612 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
+| comparator_cm_high | V | not run | 0.5597 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
 <!-- end crossings -->
 
 ## Area
