@@ -9,7 +9,7 @@ LEAVES := comparator diffstage rectifier dac bias
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 COSIM := $(BUILD)/cosim/search_cosim.so
 
-.PHONY: all netlists cosim cosim-check cosim-smoke test calibrate convergence crossings clean
+.PHONY: all netlists cosim cosim-check cosim-smoke test calibrate convergence crossings mismatch clean
 
 all: netlists cosim layout
 
@@ -86,3 +86,13 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD)
+
+# mismatch beyond the locked rows, outside CI: 30 samples of the rectifier, the difference stage
+# and comp_offset at ss_cold and ff_hot, and of the decision at 3 mV at every corner (a few hours
+# of CPU); the datasheet's mismatch table is written from these folders by doc/mismatch.py
+mismatch: all
+	-signoff sim benches/mismatch.toml rectifier diffstage comp_offset --corner ss_cold,ff_hot \
+		--samples 30 -j $(shell nproc) --out $(BUILD)/mismatch/blocks
+	-signoff sim benches/mismatch.toml decision --at step_mv=3 --samples 30 -j $(shell nproc) \
+		--out $(BUILD)/mismatch/decision
+	python3 doc/mismatch.py $(BUILD)/mismatch "mismatch run of $$(date +%F) on commit $$(git rev-parse --short HEAD)"

@@ -112,3 +112,38 @@ def replace_block(text, name, body):
     head, rest = text.split(begin)
     _, tail = rest.split(end)
     return f"{head}{begin}\n{body.rstrip()}\n{end}{tail}"
+
+
+def sample_statistics(values, row):
+    """{corner: (samples, mean, sigma, least, greatest)} of one row's per-sample values.
+
+    `values` is read_values' list; only lines whose place names a sample ("ss_cold sample 7")
+    count, so that a row's own summary line ("tt, sigma of 30 samples") is left out. sigma is
+    the sample standard deviation (n - 1). A sample listed twice at a corner, or a row with no
+    sample at all, is refused.
+    """
+    found = {}
+    for name, corner, where, value, _unit, _netlist in values:
+        if name != row:
+            continue
+        words = where.replace(",", " ").split()
+        if "sample" not in words:
+            continue
+        index = words.index("sample")
+        if index + 1 >= len(words) or not words[index + 1].isdigit():
+            raise ValueError(f"a sample with no number: {where}")
+        samples = found.setdefault(corner, {})
+        number = int(words[index + 1])
+        if number in samples:
+            raise ValueError(f"sample {number} twice at {corner} for {row}")
+        samples[number] = value
+    if not found:
+        raise ValueError(f"no sample of {row}")
+    result = {}
+    for corner, samples in found.items():
+        numbers = list(samples.values())
+        count = len(numbers)
+        mean = sum(numbers) / count
+        sigma = (sum((x - mean) ** 2 for x in numbers) / (count - 1)) ** 0.5 if count > 1 else float("nan")
+        result[corner] = (count, mean, sigma, min(numbers), max(numbers))
+    return result

@@ -2,7 +2,8 @@ import os
 
 import pytest
 
-from nevtrim.report import bench_seconds, read_table, read_values, replace_block, run_seconds, split_row
+from nevtrim.report import (bench_seconds, read_table, read_values, replace_block, run_seconds,
+                            sample_statistics, split_row)
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -95,3 +96,26 @@ def test_values_known_answer_and_corner():
 def test_values_garbled_refused(text):
     with pytest.raises(ValueError):
         read_values(text)
+
+
+def test_sample_statistics_known_answer_in_either_order():
+    head = "row,where,value,unit,netlist\n"
+    lines = ["r,ss_cold sample 1,1.0,mV,schematic", "r,ss_cold sample 2,3.0,mV,schematic",
+             "r,ss_cold sample 3,5.0,mV,schematic", "r,ff_hot sample 1,-2.0,mV,schematic",
+             "r,ff_hot sample 2,4.0,mV,schematic", 'r,"ss_cold, sigma of 3 samples",2.0,mV,schematic',
+             "other,ss_cold sample 1,99,mV,schematic"]
+    for order in (lines, lines[::-1]):
+        stats = sample_statistics(read_values(head + "\n".join(order) + "\n"), "r")
+        assert stats["ss_cold"] == pytest.approx((3, 3.0, 2.0, 1.0, 5.0))
+        assert stats["ff_hot"][0] == 2 and stats["ff_hot"][3:] == (-2.0, 4.0)
+        assert stats["ff_hot"][2] == pytest.approx(4.242640687)
+
+
+def test_sample_statistics_refuses_missing_or_repeated_samples():
+    head = "row,where,value,unit,netlist\n"
+    with pytest.raises(ValueError):
+        sample_statistics(read_values(head + "r,tt,1.0,mV,schematic\n"), "r")
+    with pytest.raises(ValueError):
+        sample_statistics(read_values(head + "r,tt sample 1,1,mV,s\nr,tt sample 1,2,mV,s\n"), "r")
+    with pytest.raises(ValueError):
+        sample_statistics(read_values(head + "r,tt sample x,1,mV,s\n"), "r")

@@ -1,0 +1,58 @@
+"""Writes the mismatch table of doc/datasheet.md from the output of `make mismatch`.
+
+    python3 doc/mismatch.py build/mismatch "mismatch run of 2026-12-21 on commit 0123abc"
+
+For every row of benches/mismatch.toml: at each of its corners the number of samples, their
+mean, sigma, least and greatest value, and signoff's own verdict on the row (spec/table.md).
+"""
+
+import pathlib
+import sys
+import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from nevtrim.report import read_table, read_values, replace_block, sample_statistics  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "benches/mismatch.toml"
+
+
+def rows():
+    """(name, about, unit) of each row that benches/mismatch.toml adds."""
+    config = tomllib.loads(CONFIG.read_text())
+    return [(row["name"], row["about"], row.get("unit", "")) for row in config["spec"]]
+
+
+def table(folder, run):
+    lines = [f"Written by doc/mismatch.py from the {run} (`make mismatch`). Per corner: samples, "
+             "mean, sigma (n - 1), least and greatest of the per-sample values; the last column is "
+             "signoff's verdict on the row.", "",
+             "| row | unit | corner | samples | mean | sigma | least | greatest | verdict |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    verdicts, values = {}, []
+    for spec in sorted(folder.glob("*/spec")):
+        for row in read_table((spec / "table.md").read_text()):
+            verdicts[row["Row"].replace("\\|", "|")] = row["Status"]
+        values += read_values((spec / "values.csv").read_text())
+    if not values:
+        raise ValueError(f"{folder} holds no run")
+    for name, about, unit in rows():
+        if about not in verdicts:
+            raise ValueError(f"no table in {folder} has a verdict on {name}")
+        stats = sample_statistics(values, name)
+        for corner in sorted(stats):
+            count, mean, sigma, least, greatest = stats[corner]
+            lines.append(f"| {about} | {unit} | {corner} | {count} | {mean:.3g} | {sigma:.3g} | "
+                         f"{least:.3g} | {greatest:.3g} | {verdicts[about]} |")
+    return "\n".join(lines)
+
+
+def main():
+    folder, run = pathlib.Path(sys.argv[1]), sys.argv[2]
+    sheet = ROOT / "doc/datasheet.md"
+    sheet.write_text(replace_block(sheet.read_text(), "mismatch", table(folder, run)))
+
+
+if __name__ == "__main__":
+    main()

@@ -133,6 +133,16 @@ Written by doc/crossings.py from the crossings run of 2026-12-21 on commit 30bc3
 | comparator_cm_high | V | not run | 0.5597 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
 <!-- end crossings -->
 
+## Mismatch
+
+Mismatch beyond the locked rows, run outside CI by `make mismatch` (benches/mismatch.toml): 30
+samples of the rectifier's symmetry, the difference stage's output common mode and the
+comparator's residual offset at ss_cold and ff_hot, and of the decision at 3 mV at every corner.
+
+<!-- begin mismatch -->
+Not run yet on the present circuit.
+<!-- end mismatch -->
+
 ## Area
 
 The comparator is drawn, 49.3 x 32.4 um: 1597 um2 in a trial `signoff run` of a configuration of
