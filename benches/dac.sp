@@ -5,7 +5,8 @@
 *
 * inl_lsb      static transfer, one operating point per code from 0 to 31 (the limit of a slow
 *              sweep): the largest |trim - vdd (0.5 + (k - 16)/225)| in LSB (vdd/225), with vdd
-*              taken at the dac's supply pin
+*              taken at the dac's supply pin. An operating point whose code inputs are more than
+*              10 mV off their levels fails both figures
 * settle_ns    transient: the code steps from 0 up to 31 and back down to 0, one code each 400 ns
 *              (one decision), so every one-code step is made in both directions, 15->16 and
 *              16->15 (every bit changes) among them. For each step, the time from the source edge
@@ -22,7 +23,11 @@ vdac vdd vdd_dac 0
 xdac vdd_dac 0 code4 code3 code2 code1 code0 trim dac
 cload trim 0 0.2p
 
-* code drivers
+* code drivers. The PWL sources stay at 0 V until the transient; the static sweep sets the
+* vstat sources in series instead. Where Newton and source stepping both fail, ngspice falls
+* back to a transient operating point, which takes a PWL source's value at time 0, not its dc
+* value: with the codes on the PWL sources' dc values that fallback gave the code-0 tap for
+* codes 9, 21, 25 and 29 at ff, -40 C, 1.98 V. A plain dc source has one value in both.
 vcode0 src0 0 dc 0 pwl
 + 0 0 400n 0 401n {vdd} 800n {vdd} 801n 0 1200n 0
 + 1201n {vdd} 1600n {vdd} 1601n 0 2000n 0 2001n {vdd} 2400n {vdd}
@@ -69,20 +74,25 @@ vcode3 src3 0 dc 0 pwl
 + 22001n 0
 vcode4 src4 0 dc 0 pwl
 + 0 0 6400n 0 6401n {vdd} 18800n {vdd} 18801n 0
-rcode0 src0 a0 1k
+vstat0 st0 src0 0
+rcode0 st0 a0 1k
 xbuf0 a0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
-rcode1 src1 a1 1k
+vstat1 st1 src1 0
+rcode1 st1 a1 1k
 xbuf1 a1 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
-rcode2 src2 a2 1k
+vstat2 st2 src2 0
+rcode2 st2 a2 1k
 xbuf2 a2 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
-rcode3 src3 a3 1k
+vstat3 st3 src3 0
+rcode3 st3 a3 1k
 xbuf3 a3 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
-rcode4 src4 a4 1k
+vstat4 st4 src4 0
+rcode4 st4 a4 1k
 xbuf4 a4 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
 
 * 0.1 LSB is 0.8 mV, as large as the default reltol of 1e-3 on 0.9 V
 .option reltol=1e-4
-.save v(sup) v(trim) v(vdd_dac) i(vdac)
+.save v(sup) v(trim) v(vdd_dac) i(vdac) v(code0) v(code1) v(code2) v(code3) v(code4)
 
 .control
 op
@@ -91,18 +101,30 @@ set high = $&level
 set code = 0
 set statics = ( )
 set inl = 0
+set wrong = 0
 while $code < 32
   let level0 = ($code % 2)*$high
   let level1 = (floor($code/2) % 2)*$high
   let level2 = (floor($code/4) % 2)*$high
   let level3 = (floor($code/8) % 2)*$high
   let level4 = (floor($code/16) % 2)*$high
-  alter vcode0 dc = $&level0
-  alter vcode1 dc = $&level1
-  alter vcode2 dc = $&level2
-  alter vcode3 dc = $&level3
-  alter vcode4 dc = $&level4
+  alter vstat0 dc = $&level0
+  alter vstat1 dc = $&level1
+  alter vstat2 dc = $&level2
+  alter vstat3 dc = $&level3
+  alter vstat4 dc = $&level4
+  set in0 = $&level0
+  set in1 = $&level1
+  set in2 = $&level2
+  set in3 = $&level3
+  set in4 = $&level4
   op
+  let off = abs(v(code0) - $in0) + abs(v(code1) - $in1) + abs(v(code2) - $in2)
+  let off = off + abs(v(code3) - $in3) + abs(v(code4) - $in4)
+  if off > 10m
+    echo code $code: operating point with the dac inputs off their levels by $&off V
+    set wrong = 1
+  end
   let tap = v(trim)
   let supply = v(vdd_dac)
   let error = abs(tap - supply*(0.5 + ($code - 16)/225))/(supply/225)
@@ -113,7 +135,7 @@ while $code < 32
   let next = $code + 1
   set code = $&next
 end
-foreach source vcode0 vcode1 vcode2 vcode3 vcode4
+foreach source vstat0 vstat1 vstat2 vstat3 vstat4
   alter $source dc = 0
 end
 
@@ -146,11 +168,17 @@ end
 let inl_lsb = $inl
 let settle_ns = settle/1n
 let idd_ua = mean(i(vdac))/1u
-print inl_lsb settle_code idd_ua
-if missed > 0
+print settle_code idd_ua
+if $wrong > 0
+  echo inl_lsb = failed
   echo settle_ns = failed
 else
-  print settle_ns
+  print inl_lsb
+  if missed > 0
+    echo settle_ns = failed
+  else
+    print settle_ns
+  end
 end
 rusage trantime
 .endc
