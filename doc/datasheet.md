@@ -133,6 +133,24 @@ Written by doc/crossings.py from the crossings run of 2026-12-21 on commit 30bc3
 | comparator_cm_high | V | not run | 0.5597 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
 <!-- end crossings -->
 
+The dac's 29.12 LSB and 400 ns at ff_cold_high in that table came from the bench, not the
+circuit: its static sweep took a false operating point for four codes (Design failures, Bias and dac:
+"DAC read 29 LSB"). With the bench mended and the circuit unchanged, the dac bench reads at the nominal
+sample (commit fe31240):
+
+| corner | inl_lsb | settle_ns | idd_ua |
+|---|---|---|---|
+| tt | 0.0172 | 19.6 | 10.84 |
+| ss_cold | 0.0508 | 37.6 | 8.83 |
+| ff_hot | 0.0831 | 19.0 | 13.18 |
+| ss_hot | 0.1609 | 27.8 | 8.16 |
+| ff_hot_low | 0.0852 | 22.0 | 10.79 |
+| ff_cold_high | 0.1188 | 15.4 | 14.28 |
+| ss_cold_passives_low | 0.1196 | 35.6 | 11.71 |
+| ff_hot_passives_high | 0.1587 | 21.6 | 9.97 |
+
+The stage's headroom misses at ss_hot and ss_cold_passives_low are open (signoff/pending).
+
 ## Area
 
 The comparator is drawn, 49.3 x 32.4 um: 1597 um2 in a trial `signoff run` of a configuration of

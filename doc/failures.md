@@ -91,6 +91,19 @@ each at 125 C. Fix: L = 0.35 um.
 **INL read too high.** With ngspice's default reltol of 1e-3 (0.11 LSB on 0.9 V) the dac bench
 read 0.034 LSB against 0.006 LSB at 0.1 ns steps. Fix: reltol = 1e-4 in that bench.
 
+**DAC read 29 LSB and 400 ns at ff, -40 C, 1.98 V.** The crossings run gave an INL of 29.1 LSB
+and a settling time equal to the bench's whole 400 ns window at ff_cold_high, and at most 0.17 LSB
+and 36 ns elsewhere. The circuit was not at fault: for codes 9, 21, 25 and 29 the static sweep's
+operating point left the dac's code inputs at 0 V and trim at the code-0 tap. At that corner Newton
+and source stepping failed for some codes, and ngspice's fallback, a transient operating point,
+takes each PWL code source at its time-0 value (0 V) rather than the dc value that the sweep had
+set on it; the wrong static value then also failed those codes' settling. Fix, in the dac bench:
+the sweep sets plain dc sources in series with the PWL sources, which keep 0 V until the
+transient, so that every kind of operating point sees the same levels, and a sweep point whose
+code inputs are more than 10 mV off their levels fails both figures. With the same circuit the
+bench reads 0.119 LSB and 15.4 ns at ff_cold_high and at most 0.161 LSB and 37.6 ns over tt,
+ss_cold, ff_hot and the five crossings (dac bench, nominal sample, commit fe31240).
+
 ## Difference stage and rectifier
 
 **Asymmetry of 3.5 mV at +-250 mV.** The two sources of the degenerated pair sit 200 mV apart and
@@ -120,7 +133,39 @@ and signal kicked the slow bias lines. Fix: the pair widened from 200/1 to 400/1
 shift raised from 12.5 to 15 uA, giving 1.7 mV. An RC filter on the tail gates made it worse and
 was removed.
 
+**Headroom short at two crossings (open).** Rows stage_headroom and stage_headroom_250 read
+46.5 and 43.9 mV at ss, 125 C, 1.62 V, and stage_headroom_250 40.8 mV at ss, -40 C, 1.62 V with
+resistors and capacitors low, against 50 mV (diffstage bench, nominal sample, on the circuits of
+commit fe31240). At ss_hot every L = 8 um nfet sink is short: its vdsat is 112 mV at 125 C (64 mV
+at -40 C), and the lvt cascodes on nb hold its drain at 160 mV. At ss_cold_passives_low the short
+device is the tail cascode under the low input (F at VDD/2 - 250 mV, swap crossed): the starved
+input device leaves its source at 193 mV, and the sink (vdsat 64 mV) and the cascode (vdsat
+36 mV) need 200 mV for 50 mV each, so no cascode bias can meet both. Trials on copies of the
+netlist: every cascode widened by 1.25 gives the sinks 56 mV at ss_hot (n kT/q ln 1.25 more drain
+voltage, 1.7 times as much at 125 C as at -40 C) but takes that drain voltage from the tail
+cascode at -40 C; the 640/1 um pair widened to 960/1 um raises the starved source by about 12 mV.
+Together (tail cascodes by 1.1, the other cascodes by 1.25, pair 960/1 um) they left 48.5 mV at
+ss_hot and 50.1 mV at ss_cold_passives_low: no margin, and a wider pair is what made Cb settle
+late and the rectifier asymmetric before (above). With a 1280/1 um pair the bench did not finish at
+tt (stopped after 10 minutes), nor at ss_cold with the cascodes widened too, where its dc sweep
+fell back to source stepping and transient operating points point after point. (On the present
+circuit that sweep falls back too, 32 and 14 times at ss_cold; its sources are plain dc, so the
+fallback sees the same levels.) Tails without cascodes put the output common mode 19 to 27 mV off and
+the stage's asymmetry at 3.7 mV; sinks twice as wide lost margin (31 to 48 mV) and put the common
+mode up to 114 mV off. The tail stack needs less vdsat or more source voltage than resizing gives,
+for example a tail cascode bias that rises faster with temperature, or a lower tail current with
+the degeneration retuned. Not changed; the rows stay open in signoff/pending. The stage also
+draws 75 uA at tt against its 60 uA budget (idd_ua of the same bench), before any of these trials.
+
 ## Benches
+
+**A bias that never started voided the start-up run.** With the start-up injector's drain on vbn
+(the planted fault tests/faults/bias_startup_pulldown.patch) the core stays at zero current, the
+measure t_up finds no crossing, and signoff voided both runs for a failed measure that start_us
+uses, so the fault read as a crash, not a miss. Fix: t_up in the startup bench's may_fail, so
+start_us reads the run's length after the 90% point as the bench describes: 10.0 to 20.0 us
+under the fault at tt, ss_cold and ff_hot, against at most 0.17 us without it (spec check,
+bias_startup alone, commit fe31240).
 
 **comp_offset's bracket of +-4 mV pinned samples at its edge.** At ngspice's default tolerances
 five of 30 samples at tt read +-3.9 mV, the edge of the five-step bisection, whose thresholds
