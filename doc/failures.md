@@ -135,27 +135,38 @@ was removed.
 
 **Headroom short at two crossings (open).** Rows stage_headroom and stage_headroom_250 read
 46.5 and 43.9 mV at ss, 125 C, 1.62 V, and stage_headroom_250 40.8 mV at ss, -40 C, 1.62 V with
-resistors and capacitors low, against 50 mV (diffstage bench, nominal sample, on the circuits of
-commit fe31240). At ss_hot every L = 8 um nfet sink is short: its vdsat is 112 mV at 125 C (64 mV
-at -40 C), and the lvt cascodes on nb hold its drain at 160 mV. At ss_cold_passives_low the short
+resistors and capacitors low, against 50 mV (diffstage bench, nominal sample, with every sweep
+point converged: see "Difference-stage bench not converged at ss_cold" below). At ss_hot every
+L = 8 um nfet sink is short: its vdsat is 112 mV at 125 C (64 mV at -40 C), and the lvt cascodes
+on nb hold its drain at 160 mV. At ss_cold_passives_low the short
 device is the tail cascode under the low input (F at VDD/2 - 250 mV, swap crossed): the starved
 input device leaves its source at 193 mV, and the sink (vdsat 64 mV) and the cascode (vdsat
-36 mV) need 200 mV for 50 mV each, so no cascode bias can meet both. Trials on copies of the
-netlist: every cascode widened by 1.25 gives the sinks 56 mV at ss_hot (n kT/q ln 1.25 more drain
-voltage, 1.7 times as much at 125 C as at -40 C) but takes that drain voltage from the tail
-cascode at -40 C; the 640/1 um pair widened to 960/1 um raises the starved source by about 12 mV.
-Together (tail cascodes by 1.1, the other cascodes by 1.25, pair 960/1 um) they left 48.5 mV at
-ss_hot and 50.1 mV at ss_cold_passives_low: no margin, and a wider pair is what made Cb settle
-late and the rectifier asymmetric before (above). With a 1280/1 um pair the bench did not finish at
-tt (stopped after 10 minutes), nor at ss_cold with the cascodes widened too, where its dc sweep
-fell back to source stepping and transient operating points point after point. (On the present
-circuit that sweep falls back too, 32 and 14 times at ss_cold; its sources are plain dc, so the
-fallback sees the same levels.) Tails without cascodes put the output common mode 19 to 27 mV off and
-the stage's asymmetry at 3.7 mV; sinks twice as wide lost margin (31 to 48 mV) and put the common
-mode up to 114 mV off. The tail stack needs less vdsat or more source voltage than resizing gives,
-for example a tail cascode bias that rises faster with temperature, or a lower tail current with
-the degeneration retuned. Not changed; the rows stay open in signoff/pending. The stage also
-draws 75 uA at tt against its 60 uA budget (idd_ua of the same bench), before any of these trials.
+36 mV) need 200 mV for 50 mV each, so no cascode bias alone can meet both. Trials on copies of the
+netlist, same bench:
+- every cascode 1.25 times as wide, pair 960/1 um: the sinks get 56 mV at ss_hot (n kT/q ln 1.25
+  more drain voltage, 1.7 times as much at 125 C as at -40 C), but the tail cascode falls to
+  46.8 mV at ss_cold_passives_low, since the same drain voltage comes off it;
+- pair 960/1 um (12 mV more on the starved source), tail cascodes 1.1 times, the others 1.25:
+  48.5 mV at ss_hot and 50.1 mV at ss_cold_passives_low;
+- pair 960/1 um with every sink and cascode twice as wide (same finger sizes): at least 58.9 mV at
+  tt, ss_cold, ff_hot and the five crossings (iteration limits raised), but the rectifier's
+  asymmetry at 250 mV rose from 0.67 to 6.65 mV at ss_cold (rectifier bench), as the 720/1 um
+  pair above had warned;
+- pair kept, sinks three times and every cascode 2.5 times as wide (same fingers), bench
+  converged: at least 54.7 mV at tt, ss_cold, ff_hot and the five crossings (59.9 and 54.7 mV at
+  ss_cold_passives_low, 60.6 and 58.3 mV at ss_hot), gain error at most 6.0%, common mode within
+  2.9 mV, about 0.3 uA more current; but the rectifier's asymmetry at 250 mV rose from 0.67 to
+  1.79 mV at ss_cold (rectifier bench), near its 2 mV row, most likely from the cascodes' drain
+  capacitance on the pair's sources and the outputs, where the starved side settles. Tail
+  cascodes narrower than the others leave the tail sinks short again (49 mV at ss_hot at 2 times,
+  38 mV at 1.5 times);
+- pair 1280/1 um: the bench did not finish at tt (stopped after 10 minutes);
+- tails without cascodes: output common mode 19 to 27 mV off, stage asymmetry 3.7 mV.
+Lower sink vdsat (wider sinks, with wider cascodes to keep their drains up) is the way that keeps
+the pair; what it costs in settling has to be won back (cascodes with less drain area, or the
+sinks' own bias) and checked on the rectifier at every corner and on the decision rows before it
+goes in. Not changed; the rows stay open in signoff/pending. The stage also draws 75 uA at tt
+against its 60 uA budget (idd_ua, same bench), before any of these trials.
 
 ## Benches
 
@@ -166,6 +177,17 @@ uses, so the fault read as a crash, not a miss. Fix: t_up in the startup bench's
 start_us reads the run's length after the 90% point as the bench describes: 10.0 to 20.0 us
 under the fault at tt, ss_cold and ff_hot, against at most 0.17 us without it (spec check,
 bias_startup alone, commit fe31240).
+
+**Difference-stage bench not converged at ss_cold.** At ss_cold the bench's dc sweep fell back
+to transient operating points (14 times), and these had not settled: along the sweep the stage's
+supply current read 51.13 uA at the points that converged and anything from 34 to 71 uA at the
+others, and small resizings of the stage gave single sweep points with vcm 110 mV low, output
+common-mode errors of 100 mV and more, and negative margins. Raising the iteration limits (itl1,
+itl2 to 1000) or turning gmin stepping back on left fallbacks; with device bypass off every point
+of every corner converged. Fix: .option bypass=0 in the diffstage bench, at about the same CPU
+(2.9 to 6.8 s a corner through signoff sim, against 2.7 to 7.8 s). The figures that were judged
+before move by less than 0.05 mV (margins and common mode) and 0.1 points of gain error; idd_ua
+at ff_cold_high, which had come from such a point, reads 76.7 uA where it read 71.4 uA.
 
 **comp_offset's bracket of +-4 mV pinned samples at its edge.** At ngspice's default tolerances
 five of 30 samples at tt read +-3.9 mV, the edge of the five-step bisection, whose thresholds
