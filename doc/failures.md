@@ -156,16 +156,21 @@ netlist, same bench:
   converged: at least 54.7 mV at tt, ss_cold, ff_hot and the five crossings (59.9 and 54.7 mV at
   ss_cold_passives_low, 60.6 and 58.3 mV at ss_hot), gain error at most 6.0%, common mode within
   2.9 mV, about 0.3 uA more current; but the rectifier's asymmetry at 250 mV rose from 0.67 to
-  1.79 mV at ss_cold (rectifier bench), near its 2 mV row, most likely from the cascodes' drain
-  capacitance on the pair's sources and the outputs, where the starved side settles. Tail
-  cascodes narrower than the others leave the tail sinks short again (49 mV at ss_hot at 2 times,
-  38 mV at 1.5 times);
+  1.79 mV at ss_cold (rectifier bench), near its 2 mV row. Tail cascodes narrower than the
+  others leave the tail sinks short again (49 mV at ss_hot at 2 times, 38 mV at 1.5 times);
+- sinks three times as wide and every cascode 1.5 times, its body on its source (isolated
+  p-well): 61.1 and 58.3 mV at ss_hot, 62.5 and 52.2 mV at ss_cold_passives_low, 65.0 and
+  62.7 mV at ss_cold; the rectifier's asymmetry 1.72 mV at ss_cold, with Cb's tracking ratio at
+  0.993 where it was 1. The sinks three times as wide with the cascodes as they are gave
+  1.62 mV with Cb fully tracked: the wider sinks raise the asymmetry, not the cascodes' drain
+  area; nb carries three times the gate area then, and a slow bias line that the signal kicks
+  has made this asymmetry before (above), but that is not yet shown;
 - pair 1280/1 um: the bench did not finish at tt (stopped after 10 minutes);
 - tails without cascodes: output common mode 19 to 27 mV off, stage asymmetry 3.7 mV.
 Lower sink vdsat (wider sinks, with wider cascodes to keep their drains up) is the way that keeps
-the pair; what it costs in settling has to be won back (cascodes with less drain area, or the
-sinks' own bias) and checked on the rectifier at every corner and on the decision rows before it
-goes in. Not changed; the rows stay open in signoff/pending. The stage also draws 75 uA at tt
+the pair; what it costs in the rectifier's symmetry (1.6 to 1.8 mV at ss_cold against 0.67 mV)
+has to be understood and won back, and checked on the rectifier at every corner and on the
+decision rows, before it goes in. Not changed; the rows stay open in signoff/pending. The stage also draws 75 uA at tt
 against its 60 uA budget (idd_ua, same bench), before any of these trials.
 
 ## Benches
