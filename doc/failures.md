@@ -91,6 +91,19 @@ each at 125 C. Fix: L = 0.35 um.
 **INL read too high.** With ngspice's default reltol of 1e-3 (0.11 LSB on 0.9 V) the dac bench
 read 0.034 LSB against 0.006 LSB at 0.1 ns steps. Fix: reltol = 1e-4 in that bench.
 
+**DAC read 29 LSB and 400 ns at ff, -40 C, 1.98 V.** The crossings run gave an INL of 29.1 LSB
+and a settling time equal to the bench's whole 400 ns window at ff_cold_high, and at most 0.17 LSB
+and 36 ns elsewhere. The circuit was not at fault: for codes 9, 21, 25 and 29 the static sweep's
+operating point left the dac's code inputs at 0 V and trim at the code-0 tap. At that corner Newton
+and source stepping failed for some codes, and ngspice's fallback, a transient operating point,
+takes each PWL code source at its time-0 value (0 V) rather than the dc value that the sweep had
+set on it; the wrong static value then also failed those codes' settling. Fix, in the dac bench:
+the sweep sets plain dc sources in series with the PWL sources, which keep 0 V until the
+transient, so that every kind of operating point sees the same levels, and a sweep point whose
+code inputs are more than 10 mV off their levels fails both figures. With the same circuit the
+bench reads 0.119 LSB and 15.4 ns at ff_cold_high and at most 0.161 LSB and 37.6 ns over tt,
+ss_cold, ff_hot and the five crossings (dac bench, nominal sample, commit fe31240).
+
 ## Difference stage and rectifier
 
 **Asymmetry of 3.5 mV at +-250 mV.** The two sources of the degenerated pair sit 200 mV apart and
@@ -120,7 +133,66 @@ and signal kicked the slow bias lines. Fix: the pair widened from 200/1 to 400/1
 shift raised from 12.5 to 15 uA, giving 1.7 mV. An RC filter on the tail gates made it worse and
 was removed.
 
+**Headroom short at two crossings (open).** Rows stage_headroom and stage_headroom_250 read
+46.5 and 43.9 mV at ss, 125 C, 1.62 V, and stage_headroom_250 40.8 mV at ss, -40 C, 1.62 V with
+resistors and capacitors low, against 50 mV (diffstage bench, nominal sample, with every sweep
+point converged: see "Difference-stage bench not converged at ss_cold" below). At ss_hot every
+L = 8 um nfet sink is short: its vdsat is 112 mV at 125 C (64 mV at -40 C), and the lvt cascodes
+on nb hold its drain at 160 mV. At ss_cold_passives_low the short
+device is the tail cascode under the low input (F at VDD/2 - 250 mV, swap crossed): the starved
+input device leaves its source at 193 mV, and the sink (vdsat 64 mV) and the cascode (vdsat
+36 mV) need 200 mV for 50 mV each, so no cascode bias alone can meet both. Trials on copies of the
+netlist, same bench:
+- every cascode 1.25 times as wide, pair 960/1 um: the sinks get 56 mV at ss_hot (n kT/q ln 1.25
+  more drain voltage, 1.7 times as much at 125 C as at -40 C), but the tail cascode falls to
+  46.8 mV at ss_cold_passives_low, since the same drain voltage comes off it;
+- pair 960/1 um (12 mV more on the starved source), tail cascodes 1.1 times, the others 1.25:
+  48.5 mV at ss_hot and 50.1 mV at ss_cold_passives_low;
+- pair 960/1 um with every sink and cascode twice as wide (same finger sizes): at least 58.9 mV at
+  tt, ss_cold, ff_hot and the five crossings (iteration limits raised), but the rectifier's
+  asymmetry at 250 mV rose from 0.67 to 6.65 mV at ss_cold (rectifier bench), as the 720/1 um
+  pair above had warned;
+- pair kept, sinks three times and every cascode 2.5 times as wide (same fingers), bench
+  converged: at least 54.7 mV at tt, ss_cold, ff_hot and the five crossings (59.9 and 54.7 mV at
+  ss_cold_passives_low, 60.6 and 58.3 mV at ss_hot), gain error at most 6.0%, common mode within
+  2.9 mV, about 0.3 uA more current; but the rectifier's asymmetry at 250 mV rose from 0.67 to
+  1.79 mV at ss_cold (rectifier bench), near its 2 mV row. Tail cascodes narrower than the
+  others leave the tail sinks short again (49 mV at ss_hot at 2 times, 38 mV at 1.5 times);
+- sinks three times as wide and every cascode 1.5 times, its body on its source (isolated
+  p-well): 61.1 and 58.3 mV at ss_hot, 62.5 and 52.2 mV at ss_cold_passives_low, 65.0 and
+  62.7 mV at ss_cold; the rectifier's asymmetry 1.72 mV at ss_cold, with Cb's tracking ratio at
+  0.993 where it was 1. The sinks three times as wide with the cascodes as they are gave
+  1.62 mV with Cb fully tracked: the wider sinks raise the asymmetry, not the cascodes' drain
+  area; nb carries three times the gate area then, and a slow bias line that the signal kicks
+  has made this asymmetry before (above), but that is not yet shown;
+- pair 1280/1 um: the bench did not finish at tt (stopped after 10 minutes);
+- tails without cascodes: output common mode 19 to 27 mV off, stage asymmetry 3.7 mV.
+Lower sink vdsat (wider sinks, with wider cascodes to keep their drains up) is the way that keeps
+the pair; what it costs in the rectifier's symmetry (1.6 to 1.8 mV at ss_cold against 0.67 mV)
+has to be understood and won back, and checked on the rectifier at every corner and on the
+decision rows, before it goes in. Not changed; the rows stay open in signoff/pending. The stage also draws 75 uA at tt
+against its 60 uA budget (idd_ua, same bench), before any of these trials.
+
 ## Benches
+
+**A bias that never started voided the start-up run.** With the start-up injector's drain on vbn
+(the planted fault tests/faults/bias_startup_pulldown.patch) the core stays at zero current, the
+measure t_up finds no crossing, and signoff voided both runs for a failed measure that start_us
+uses, so the fault read as a crash, not a miss. Fix: t_up in the startup bench's may_fail, so
+start_us reads the run's length after the 90% point as the bench describes: 10.0 to 20.0 us
+under the fault at tt, ss_cold and ff_hot, against at most 0.17 us without it (spec check,
+bias_startup alone, commit fe31240).
+
+**Difference-stage bench not converged at ss_cold.** At ss_cold the bench's dc sweep fell back
+to transient operating points (14 times), and these had not settled: along the sweep the stage's
+supply current read 51.13 uA at the points that converged and anything from 34 to 71 uA at the
+others, and small resizings of the stage gave single sweep points with vcm 110 mV low, output
+common-mode errors of 100 mV and more, and negative margins. Raising the iteration limits (itl1,
+itl2 to 1000) or turning gmin stepping back on left fallbacks; with device bypass off every point
+of every corner converged. Fix: .option bypass=0 in the diffstage bench, at about the same CPU
+(2.9 to 6.8 s a corner through signoff sim, against 2.7 to 7.8 s). The figures that were judged
+before move by less than 0.05 mV (margins and common mode) and 0.1 points of gain error; idd_ua
+at ff_cold_high, which had come from such a point, reads 76.7 uA where it read 71.4 uA.
 
 **comp_offset's bracket of +-4 mV pinned samples at its edge.** At ngspice's default tolerances
 five of 30 samples at tt read +-3.9 mV, the edge of the five-step bisection, whose thresholds
