@@ -13,6 +13,11 @@
 *   min_gap_ns   least time between one such drive falling through 0.1 VDD and the other rising
 *   outside_ns   time any drive spends above 0.1 VDD outside its half-phases, a fall being
 *                allowed 2 ns past the end of its window
+*
+* The operating point is ngspice's transient one, 10 us from supplies at zero in steps of
+* 10 ns, with node sets that start the bias, clear the comparators' output latches and put the
+* ring in its reset state; Newton's and source stepping's attempts are skipped. In steps of
+* 100 ns and without node sets it took about 1000 s at ss_cold.
 
 .include $ROOT/spice/nevtrim_core.spice
 
@@ -51,16 +56,26 @@ cf f 0 7.96p
 
 xdut vdd 0 f t h0 h1 h2 h3 h4 h5 h6 h7 sgn_b 0 q_sign q_dec nevtrim_decision
 
+* operating point: the bias's and the stage's nodes near their working values, so that the
+* transient operating point starts the bias, not its zero-current state, and both comparators'
+* output latches low; the ring is held in reset, h0 set and the others clear
+.nodeset v(xdut.xbias.vbn)=0.55 v(xdut.xbias.vbp)=0.7 v(xdut.xbias.x)=0 v(xdut.vcm)={vdd/3}
++ v(xdut.vr)={0.3*vdd} v(xdut.ib_dif)={vdd-0.6} v(xdut.xstage.nb)=0.59
++ v(xdut.xstage.pb)={vdd-1.3} v(xdut.xstage.vpc)={vdd-0.9}
+.nodeset v(q_dec)=0 v(xdut.xdec.qb)={vdd} v(q_sign)=0 v(xdut.xsign.qb)={vdd}
+.nodeset v(h0)={vdd} v(h1)=0 v(h2)=0 v(h3)=0 v(h4)=0 v(h5)=0 v(h6)=0 v(h7)=0
+
 * trapezoidal integration lost edges of the kit flip-flops at ff_hot in this circuit
 .options klu method=gear
 .tran 0.5n 2025n
 .save v(h0) v(h1) v(h2) v(h4) v(h6) v(clk) v(rst_n) v(vdd) v(sgn_b) v(q_sign) v(xdut.sws) v(xdut.swc) v(xdut.rstb) v(xdut.trkb) v(xdut.rdb)
-+ v(xdut.rsta) v(xdut.trka) v(xdut.rda) v(xdut.az_s) v(xdut.cmp_s) v(xdut.az_d) v(xdut.strb_d)
++ v(xdut.rsta) v(xdut.trka) v(xdut.rda) v(xdut.az_s) v(xdut.cmp_s) v(xdut.az_d) v(xdut.strb_d) v(xdut.rrb)
 
 .control
+optran 0 0 0 10n 10u 0
 run
 
-wrdata phases_drives.txt v(vdd) v(sgn_b) v(q_sign) v(xdut.sws) v(xdut.swc) v(xdut.rstb) v(xdut.trkb) v(xdut.rdb) v(xdut.rsta) v(xdut.trka) v(xdut.rda) v(xdut.az_s) v(xdut.cmp_s) v(xdut.az_d) v(xdut.strb_d)
+wrdata phases_drives.txt v(vdd) v(sgn_b) v(q_sign) v(xdut.sws) v(xdut.swc) v(xdut.rstb) v(xdut.trkb) v(xdut.rdb) v(xdut.rsta) v(xdut.trka) v(xdut.rda) v(xdut.az_s) v(xdut.cmp_s) v(xdut.az_d) v(xdut.strb_d) v(xdut.rrb)
 wrdata phases_ring.txt v(h0) v(h1) v(h2) v(h4) v(h6) v(clk) v(rst_n)
 .endc
 

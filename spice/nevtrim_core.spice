@@ -1,85 +1,83 @@
 * nevtrim core: the decision core (bias, difference stage, rectifier, two comparators and the
 * phase drivers) and the trim dac. Leaf cells come from xschem/; the search logic sits outside.
 
-* non-overlap: a rising enable waits two delay cells, a falling one passes at once; the gap
-* between drives is about 0.55 ns at tt and 1 ns at ss_cold
-.subckt nonoverlap vdd vss a y
-xdly1 a vss vss vdd vdd a1 sky130_fd_sc_hd__dlygate4sd3_1
-xdly2 a1 vss vss vdd vdd a2 sky130_fd_sc_hd__dlygate4sd3_1
-xand a a2 vss vss vdd vdd y sky130_fd_sc_hd__and2_2
-.ends nonoverlap
-
-* tg drive after a non-overlap stage: nmos gate and its complement
-.subckt tgdrive vdd vss a en en_b
-xno vdd vss a en nonoverlap
-xinv en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_2
-.ends tgdrive
-
-* tg drive without one, where the switch shares no node with the one before it
-.subckt tgplain vdd vss a en en_b
-xbuf a vss vss vdd vdd en sky130_fd_sc_hd__buf_2
-xinv en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_2
-.ends tgplain
-
-* swap drive: each side rises only once the other is low and has been low through two delay
-* cells, so a select that changes twice within a few ns (the sign resolving after the ph3 edge)
-* can't make the straight and crossed switches overlap
-.subckt swapdrive vdd vss straight crossed sws sws_b swc swc_b
-xns crossed swc swc_d vss vss vdd vdd sws_n sky130_fd_sc_hd__nor3_1
-xnc straight sws sws_d vss vss vdd vdd swc_n sky130_fd_sc_hd__nor3_1
-xbs sws_n vss vss vdd vdd sws sky130_fd_sc_hd__buf_2
-xbc swc_n vss vss vdd vdd swc sky130_fd_sc_hd__buf_2
-xis sws vss vss vdd vdd sws_b sky130_fd_sc_hd__inv_2
-xic swc vss vss vdd vdd swc_b sky130_fd_sc_hd__inv_2
-xds1 sws vss vss vdd vdd sws_d1 sky130_fd_sc_hd__dlygate4sd3_1
-xds2 sws_d1 vss vss vdd vdd sws_d sky130_fd_sc_hd__dlygate4sd3_1
-xdc1 swc vss vss vdd vdd swc_d1 sky130_fd_sc_hd__dlygate4sd3_1
-xdc2 swc_d1 vss vss vdd vdd swc_d sky130_fd_sc_hd__dlygate4sd3_1
-.ends swapdrive
-
 * phase drivers. h[i] is high in half-phases i and i+1, so half-phase i is h[i] & ~h[i+1].
+* A drive that shares a node with the drive before it starts on a copy of its own h delayed by
+* one clkdlybuf4s50_1 (the kit's slowest delay cell for its eight transistors) and ends on the
+* undelayed h of the next half-phase through a single nor gate: it rises about one delay cell
+* after the drive before it has fallen. One delay serves every drive that starts at that edge,
+* five in all. Every transistor here is simulated in each bench of the decision core, so the
+* drivers use the fewest cells that keep this order.
 * cmp stays on through each strobe: opening the input tg then would kick the ota output.
 .subckt phases vdd vss h0 h1 h2 h3 h4 h5 h6 h7 sgn_b q_sign sign_frame
 + sws sws_b swc swc_b rstb rstb_b trkb trkb_b rrb rrb_b rdb rdb_b rsta rsta_b trka trka_b rda rda_b
 + az_s cmp_s az_d strb_d
 
-* half-phase decode
-xd0 h1 h0 vss vss vdd vdd d0 sky130_fd_sc_hd__and2b_1
-xd1 h2 h1 vss vss vdd vdd d1 sky130_fd_sc_hd__and2b_1
-xd2 h3 h2 vss vss vdd vdd d2 sky130_fd_sc_hd__and2b_1
-xd3 h4 h3 vss vss vdd vdd d3 sky130_fd_sc_hd__and2b_1
-xd4 h5 h4 vss vss vdd vdd d4 sky130_fd_sc_hd__and2b_1
-xd5 h6 h5 vss vss vdd vdd d5 sky130_fd_sc_hd__and2b_1
-xd7 h0 h7 vss vss vdd vdd d7 sky130_fd_sc_hd__and2b_1
-xrdb h2 h4 h6 vss vss vdd vdd read_b sky130_fd_sc_hd__or3_1
-xh346 h3 h4 h6 vss vss vdd vdd h346 sky130_fd_sc_hd__or3_1
+* delayed copies of the h that start a hand-over (h0: Cb reset, h1: Cb track and rd_b reset,
+* h2: Cb read, h5: Ca track and rd_a reset, h6: Ca read), inverted where a nor takes them
+xhd0 h0 vss vss vdd vdd hd0 sky130_fd_sc_hd__clkdlybuf4s50_1
+xhd1 h1 vss vss vdd vdd hd1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xhd2 h2 vss vss vdd vdd hd2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xhd5 h5 vss vss vdd vdd hd5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xhd6 h6 vss vss vdd vdd hd6 sky130_fd_sc_hd__clkdlybuf4s50_1
+xhn0 hd0 vss vss vdd vdd hn0 sky130_fd_sc_hd__inv_1
+xhn1 hd1 vss vss vdd vdd hn1 sky130_fd_sc_hd__inv_1
+xhn5 hd5 vss vss vdd vdd hn5 sky130_fd_sc_hd__inv_1
+xhn6 hd6 vss vss vdd vdd hn6 sky130_fd_sc_hd__inv_1
+xh4n h4 vss vss vdd vdd h4n sky130_fd_sc_hd__inv_1
 
 * swap: sgn_b in ph1, crossed in ph2 hi, straight in ph2 lo, then the new sign. Each hold
 * capacitor's reset half-phase is the one in which the swap takes its orientation, so the stage
 * has swung before either track window opens. The sign term starts with ph2 lo (h3), so the
 * hand-over from d3 at the ph3 edge can't glitch while the old sign is straight.
+xd3 h3 h4n vss vss vdd vdd d3 sky130_fd_sc_hd__and2_1
+xh346 h3 h4 h6 vss vss vdd vdd h346 sky130_fd_sc_hd__or3_1
 xsel h0 sgn_b h346 q_sign d3 vss vss vdd vdd straight sky130_fd_sc_hd__a221o_1
 xnsel straight vss vss vdd vdd crossed sky130_fd_sc_hd__inv_1
-xswap vdd vss straight crossed sws sws_b swc swc_b swapdrive
+* each side rises only once the other is low and has been low through a delay cell, so a select
+* that changes twice within a few ns (the sign resolving after the ph3 edge) can't make the
+* straight and crossed switches overlap. The delay cell takes the other side's complement, so
+* that the lock waits on its rising edge, the slower of the two (0.9 against 0.7 ns at ss_cold).
+* nor3_1 drives the two 2 um nfets of its side directly.
+xns crossed swc swc_d vss vss vdd vdd sws sky130_fd_sc_hd__nor3_1
+xnc straight sws sws_d vss vss vdd vdd swc sky130_fd_sc_hd__nor3_1
+xis sws vss vss vdd vdd sws_b sky130_fd_sc_hd__inv_1
+xic swc vss vss vdd vdd swc_b sky130_fd_sc_hd__inv_1
+xds sws_b vss vss vdd vdd sws_bd sky130_fd_sc_hd__clkdlybuf4s50_1
+xdc swc_b vss vss vdd vdd swc_bd sky130_fd_sc_hd__clkdlybuf4s50_1
+xdsn sws_bd vss vss vdd vdd sws_d sky130_fd_sc_hd__inv_1
+xdcn swc_bd vss vss vdd vdd swc_d sky130_fd_sc_hd__inv_1
 
-* hold capacitors: cb reset, track, rd_b reset, read; the same for ca. ca's reset follows its
-* read by 150 ns, so it needs no non-overlap. In the sign frame cb does not track: its
+* hold capacitors: cb reset, track, rd_b reset, read; the same for ca. Each nor ends its drive
+* on the h that starts the next half-phase, one gate after the clock's flop. ca's reset follows
+* its read by 150 ns, so it starts undelayed. In the sign frame cb does not track: its
 * orientation is not known yet, and a wrong one would put rd_b 100 mV below vr.
-xtrkg sign_frame d1 vss vss vdd vdd d1t sky130_fd_sc_hd__and2b_1
-xrstb vdd vss d0 rstb rstb_b tgdrive
-xtrkb vdd vss d1t trkb trkb_b tgdrive
-xrrb vdd vss d1 rrb rrb_b tgdrive
-xrdbd vdd vss read_b rdb rdb_b tgdrive
-xrsta vdd vss d4 rsta rsta_b tgplain
-xtrka vdd vss d5 trka trka_b tgdrive
-xrda vdd vss h6 rda rda_b tgdrive
+xrstb h1 hn0 vss vss vdd vdd rstb sky130_fd_sc_hd__nor2_1
+xrrb h2 hn1 vss vss vdd vdd rrb sky130_fd_sc_hd__nor2_1
+xtrkb h2 hn1 sign_frame vss vss vdd vdd trkb sky130_fd_sc_hd__nor3_1
+* rd_b's read, halves 2 to 7: on from hd2, off at the next h0 (and off while the ring idles)
+xrdbn hd2 h4 h6 vss vss vdd vdd rdbn sky130_fd_sc_hd__nor3_1
+xrdb h0 rdbn vss vss vdd vdd rdb sky130_fd_sc_hd__nor2_1
+xrsta h5 h4n vss vss vdd vdd rsta sky130_fd_sc_hd__nor2_1
+xtrka h6 hn5 vss vss vdd vdd trka sky130_fd_sc_hd__nor2_1
+xrda h0 hn6 vss vss vdd vdd rda sky130_fd_sc_hd__nor2_1
+* complements: inv_2 where the tg's pmos gates are 2 x 8 um (track), inv_1 for 2 x 4 um or less
+xirstb rstb vss vss vdd vdd rstb_b sky130_fd_sc_hd__inv_1
+xitrkb trkb vss vss vdd vdd trkb_b sky130_fd_sc_hd__inv_2
+xirrb rrb vss vss vdd vdd rrb_b sky130_fd_sc_hd__inv_1
+xirdb rdb vss vss vdd vdd rdb_b sky130_fd_sc_hd__inv_1
+xirsta rsta vss vss vdd vdd rsta_b sky130_fd_sc_hd__inv_1
+xitrka trka vss vss vdd vdd trka_b sky130_fd_sc_hd__inv_2
+xirda rda vss vss vdd vdd rda_b sky130_fd_sc_hd__inv_1
 
 * comparators: sign az in ph1 and ph2 hi, compare in ph2 lo and ph3 hi, strobe at ph3
-* (with rsta); decision az in ph2 and ph3, compare in ph4 (with rda), strobe at its middle
-xazs h0 d2 vss vss vdd vdd az_s sky130_fd_sc_hd__or2_1
+* (with rsta); decision az in ph2 and ph3, compare in ph4 (with rda), strobe at its middle.
+* az_d ends on h6 through one gate, before rda starts
+xazs h0 h1 vss vss vdd vdd az_s sky130_fd_sc_hd__or2_1
 xcmps h3 vss vss vdd vdd cmp_s sky130_fd_sc_hd__buf_1
-xazd h2 h4 vss vss vdd vdd az_d sky130_fd_sc_hd__or2_1
-xstrbd d7 vss vss vdd vdd strb_d sky130_fd_sc_hd__buf_1
+xazdn h2 h4 vss vss vdd vdd azdn sky130_fd_sc_hd__nor2_1
+xazd h6 azdn vss vss vdd vdd az_d sky130_fd_sc_hd__nor2_1
+xstrbd h0 h7 vss vss vdd vdd strb_d sky130_fd_sc_hd__and2b_1
 .ends phases
 
 * decision core, without the dac
