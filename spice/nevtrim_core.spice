@@ -10,8 +10,8 @@
 * drivers use the fewest cells that keep this order.
 * cmp stays on through each strobe: opening the input tg then would kick the ota output.
 .subckt phases vdd vss h0 h1 h2 h3 h4 h5 h6 h7 sgn_b q_sign sign_frame
-+ sws sws_b swc swc_b rstb rstb_b trkb trkb_b rrb rrb_b rdb rdb_b rsta rsta_b trka trka_b rda rda_b
-+ az_s cmp_s az_d strb_d
++ sws sws_b swc swc_b rstb rstb_b trkb trkb_b rrb rrb_b rdb rdb_b rsta rsta_b trka trka_b rra rra_b
++ rda rda_b az_s cmp_s az_d strb_d
 
 * delayed copies of the h that start a hand-over (h0: Cb reset, h1: Cb track and rd_b reset,
 * h2: Cb read, h5: Ca track and rd_a reset, h6: Ca read), inverted where a nor takes them
@@ -49,9 +49,12 @@ xdsn sws_bd vss vss vdd vdd sws_d sky130_fd_sc_hd__inv_1
 xdcn swc_bd vss vss vdd vdd swc_d sky130_fd_sc_hd__inv_1
 
 * hold capacitors: cb reset, track, rd_b reset, read; the same for ca. Each nor ends its drive
-* on the h that starts the next half-phase, one gate after the clock's flop. ca's reset follows
-* its read by 150 ns, so it starts undelayed. In the sign frame cb does not track: its
-* orientation is not known yet, and a wrong one would put rd_b 100 mV below vr.
+* on the h that starts the next half-phase, one gate after the clock's flop. cb's and ca's
+* drives are the same cells into the same loads, so that the charge their switches leave on the
+* held samples is alike: a track drive is a nor3_1 (cb's third input is the sign frame, ca's is
+* tied low) with an inv_2, a read node's reset a nor2_1 with an inv_1. ca's reset follows its
+* read by 150 ns, so it starts undelayed. In the sign frame cb does not track: its orientation
+* is not known yet, and a wrong one would put rd_b 100 mV below vr.
 xrstb h1 hn0 vss vss vdd vdd rstb sky130_fd_sc_hd__nor2_1
 xrrb h2 hn1 vss vss vdd vdd rrb sky130_fd_sc_hd__nor2_1
 xtrkb h2 hn1 sign_frame vss vss vdd vdd trkb sky130_fd_sc_hd__nor3_1
@@ -59,7 +62,8 @@ xtrkb h2 hn1 sign_frame vss vss vdd vdd trkb sky130_fd_sc_hd__nor3_1
 xrdbn hd2 h4 h6 vss vss vdd vdd rdbn sky130_fd_sc_hd__nor3_1
 xrdb h0 rdbn vss vss vdd vdd rdb sky130_fd_sc_hd__nor2_1
 xrsta h5 h4n vss vss vdd vdd rsta sky130_fd_sc_hd__nor2_1
-xtrka h6 hn5 vss vss vdd vdd trka sky130_fd_sc_hd__nor2_1
+xtrka h6 hn5 vss vss vss vdd vdd trka sky130_fd_sc_hd__nor3_1
+xrra h6 hn5 vss vss vdd vdd rra sky130_fd_sc_hd__nor2_1
 xrda h0 hn6 vss vss vdd vdd rda sky130_fd_sc_hd__nor2_1
 * complements: inv_2 where the tg's pmos gates are 2 x 8 um (track), inv_1 for 2 x 4 um or less
 xirstb rstb vss vss vdd vdd rstb_b sky130_fd_sc_hd__inv_1
@@ -68,6 +72,7 @@ xirrb rrb vss vss vdd vdd rrb_b sky130_fd_sc_hd__inv_1
 xirdb rdb vss vss vdd vdd rdb_b sky130_fd_sc_hd__inv_1
 xirsta rsta vss vss vdd vdd rsta_b sky130_fd_sc_hd__inv_1
 xitrka trka vss vss vdd vdd trka_b sky130_fd_sc_hd__inv_2
+xirra rra vss vss vdd vdd rra_b sky130_fd_sc_hd__inv_1
 xirda rda vss vss vdd vdd rda_b sky130_fd_sc_hd__inv_1
 
 * comparators: sign az in ph1 and ph2 hi, compare in ph2 lo and ph3 hi, strobe at ph3
@@ -85,12 +90,12 @@ xstrbd h0 h7 vss vss vdd vdd strb_d sky130_fd_sc_hd__and2b_1
 xbias vdd vss ib_sgn ib_dec ib_dif vcm vr bias
 xstage vdd vss inp inn vop vom vcm ib_dif diffstage
 xrect vdd vss f t inp inn vop vom vr rd_b rd_a sws sws_b swc swc_b rstb rstb_b trkb trkb_b
-+ rdb rdb_b rrb rrb_b rsta rsta_b trka trka_b rda rda_b trka trka_b rectifier
++ rdb rdb_b rrb rrb_b rsta rsta_b trka trka_b rda rda_b rra rra_b rectifier
 xsign vdd vss vop vop ib_sgn az_s cmp_s rsta q_sign comparator
 xdec vdd vss rd_b rd_a ib_dec az_d rda strb_d q_dec comparator
 xphases vdd vss h0 h1 h2 h3 h4 h5 h6 h7 sgn_b q_sign sign_frame
-+ sws sws_b swc swc_b rstb rstb_b trkb trkb_b rrb rrb_b rdb rdb_b rsta rsta_b trka trka_b rda rda_b
-+ az_s cmp_s az_d strb_d phases
++ sws sws_b swc swc_b rstb rstb_b trkb trkb_b rrb rrb_b rdb rdb_b rsta rsta_b trka trka_b rra rra_b
++ rda rda_b az_s cmp_s az_d strb_d phases
 
 * wire load estimates between blocks (the rectifier carries those of vop, vom, inp and inn)
 cw_vcm vcm vss 10f

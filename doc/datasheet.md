@@ -52,9 +52,11 @@ Each switch enable is decoded from the logic's half-phase flops (half i is h[i] 
 no decode can glitch at a clock edge. A switch that shares a node with the one before it starts
 on a copy of its own h delayed by one kit delay cell and ends on the undelayed h of the next
 half-phase through one nor gate; five delay cells serve the five edges that hand a node over.
+Cb's and Ca's switches have the same driver cells into the same loads, so that the charge they
+leave on the two held samples is alike.
 The straight and crossed swap switches have a cross-coupled drive with a delay cell in each
 lock, because their select can change twice within a few ns at the ph3 edge. The phase drivers
-are 196 transistors (those of commit 55e3682 had 356); each bench of the decision core
+are 202 transistors (those of commit 55e3682 had 356); each bench of the decision core
 simulates them all.
 
 ## Blocks
@@ -66,7 +68,7 @@ simulates them all.
 | rectifier | lvt transmission gates, two 0.26 pF flying MIM capacitors, read nodes with 27 fF MIM each | - |
 | dac | 5-bit res_high_po string, lvt transmission-gate tree, 11 pF at the ends of the tap section | 11 uA |
 | bias | beta multiplier with start-up, three 5 uA sinks, res_high_po ladder for vcm = VDD/3 and vr = 0.3 VDD (22 pF on vr) | 23 uA |
-| phases | kit standard cells: half-phase decode, one delay cell per hand-over, switch drivers (196 transistors) | (in the total) |
+| phases | kit standard cells: half-phase decode, one delay cell per hand-over, switch drivers (202 transistors) | (in the total) |
 
 ## Figures
 
