@@ -16,8 +16,9 @@
 *
 * The operating point is ngspice's transient one, 10 us from supplies at zero in steps of
 * 10 ns, with node sets that start the bias, clear the comparators' output latches and put the
-* ring in its reset state; Newton's and source stepping's attempts are skipped. In steps of
-* 100 ns and without node sets it took about 1000 s at ss_cold.
+* ring in its reset state; Newton's and source stepping's attempts are skipped. At ss_cold it
+* takes 10 s (this deck stopped at 1 ns, commit 40e0ad2); with the phase drivers of commit
+* 55e3682, in steps of 100 ns and without node sets, it took 808 s.
 
 .include $ROOT/spice/nevtrim_core.spice
 

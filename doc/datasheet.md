@@ -48,16 +48,18 @@ Half-phases are 50 ns; ph1 starts at a rising clock edge.
 | 6 (ph4 hi) | k + d | q_sign | - | read | read onto rd_a | compare on rd_a |
 | 7 (ph4 lo) | k + d | q_sign | - | read | read | strobe at the edge, holds q_dec |
 
-Each switch enable is decoded from the logic's half-phase flops (half i is h[i] & ~h[i+1]), so
-no decode can glitch at a clock edge. A switch that shares a node with the one before it starts
-on a copy of its own h delayed by one kit delay cell and ends on the undelayed h of the next
-half-phase through one nor gate; five delay cells serve the five edges that hand a node over.
-Cb's and Ca's switches have the same driver cells into the same loads, so that the charge they
-leave on the two held samples is alike.
-The straight and crossed swap switches have a cross-coupled drive with a delay cell in each
-lock, because their select can change twice within a few ns at the ph3 edge. The phase drivers
-are 202 transistors (those of commit 55e3682 had 356); each bench of the decision core
-simulates them all.
+Each switch enable is decoded from the logic's half-phase flops (half i is h[i] & ~h[i+1]), so no
+decode can glitch at a clock edge. A switch that shares a node with the one before it starts on a
+copy of its own h delayed by one kit delay cell and ends on the undelayed h of the next half-phase
+through one nor gate; five delay cells serve the five edges that hand a node over. Cb's and Ca's
+switches have the same driver cells into the same loads, so that the charge they leave on the two
+held samples is alike. The straight and crossed swap switches have a cross-coupled drive with a
+delay cell in each lock, because their select can change twice within a few ns at the ph3 edge. The
+phase drivers are 202 transistors (those of commit 55e3682 had 356); each bench of the decision core
+simulates them all. The least gap between two tg drives that share a node is 0.31 ns at tt, 0.60 ns
+at ss_cold and 0.21 ns at ff_hot, and between the swap drives 0.04 to 0.15 ns in frames where the
+sign turns (phases bench, commit 40e0ad2): under the plan's 1 ns ("Design failures", "Non-overlap
+gaps under the planned 1 ns" and "Swap drives 0.04 to 0.15 ns apart when the sign turns").
 
 ## Blocks
 

@@ -146,15 +146,55 @@ with reltol = 1e-4, the latch holds. Fix: the settings below, under which phases
 every corner.
 
 **Read drive of Cb falls 2.01 ns after the clock edge at ss_cold.** Under the converged settings
-rdb's gate drive crosses 0.1 VDD 18 ps past the 2 ns that the phases_outside row allows after
-each half-phase ends (the row counts from the start of the bench clock's 1 ns edge, and includes
-the bench's clock buffer and the kit flip-flop). The path is a dfrtp_1, the or3_1 decode (h6 on
-its fastest pin) and the non-overlap and2_2; or3_2 and or3_4 are slower. Open, in signoff/pending.
+rdb's gate drive crosses 0.1 VDD 18 ps past the 2 ns that the phases_outside row allows after each
+half-phase ends (the row counts from the start of the bench clock's 1 ns edge, and includes the
+bench's clock buffer and the kit flip-flop). The path is a dfrtp_1, the or3_1 decode (h6 on its
+fastest pin) and the non-overlap and2_2; or3_2 and or3_4 are slower. Fix: the phase drivers of
+commits 6d20cc9 and 40e0ad2 end every drive through one nor gate (one and2b_1 for the decision
+strobe) on the undelayed h that starts the next half-phase, with nothing after it but the tg; rd_b's
+read ends on h0. The latest fall at ss_cold is now 1.80 ns after the edge starts (the decision
+strobe), rdb's 1.62 ns, and phases_outside reads 0 at tt, ss_cold and ff_hot (phases bench, commit
+40e0ad2).
 
 **Non-overlap gaps under the planned 1 ns.** The phases bench's least gap between two switch drives
-that share a node is 0.50 ns at tt, 0.14 ns at ss_cold (Cb track to Cb read: the track drive's
-decode passes two and2b_1 cells and the and2_2) and 0.10 ns at ff_hot (the swap pair). No two
-drives overlap at any corner; the plan's 1 ns is open, in signoff/pending.
+that share a node was 0.50 ns at tt, 0.14 ns at ss_cold (Cb track to Cb read: the track drive's
+decode passes two and2b_1 cells and the and2_2) and 0.10 ns at ff_hot (the swap pair), on commit
+62bc59f. With the drivers of commit 40e0ad2 (one clkdlybuf4s50_1 a hand-over, falls through one nor
+gate) the least gap between the tg drives other than the swap pair is 0.31 ns at tt, 0.60 ns at
+ss_cold and 0.21 ns at ff_hot (phases bench, commit 40e0ad2). Two clkdlybuf4s50_1 a hand-over gave
+1.12 to 1.44 ns at ss_cold in a trial deck (the phases bench's ring driving the phase drivers and
+the rectifier alone), but a decision run at tt then took 91 s against 66 s for one cell (same
+machine and load): the chained delay cells add time points, not only transistors, and CI's budget
+can't take it. No two drives overlap at any corner; the plan's 1 ns is open, in signoff/pending.
+
+**Swap drives 0.04 to 0.15 ns apart when the sign turns.** In frames whose sign differs from the
+frame before, the swap select goes crossed at the ph3 edge (the half-3 term ends) and back to
+straight when the sign comparator decides, 0.85 ns after its strobe at tt, 1.7 ns at ss_cold and
+0.78 ns at ff_hot. When the decision lands just as the lock releases the crossed side, that side's
+drive starts to rise and is pulled back: it peaks at 0.93 to 1.01 V at tt, 1.34 to 1.36 V at ss_cold
+and 1.53 to 1.55 V at ff_hot, and the straight drive rises 0.08, 0.15 and 0.04 ns after it has
+fallen back through 0.1 VDD (phases bench, commit 40e0ad2). The delay cell in the lock swallows so
+short a pulse, so the lock does not hold the straight side back. The drivers of commit 62bc59f, with
+two dlygate4sd3_1 in each lock, met the same race at ff_hot (0.10 ns). A latch in each lock (an
+a21oi that catches the other side's drive and holds until the delay cell has seen it) did not help
+at tt: there the pulse stayed at 0.70 V, under the latch's threshold, and the gap was 0.06 ns (trial
+deck of the phases bench). The pulse falls in Ca's reset half, before Ca tracks, and the decision
+bench's margins hold ("Held difference 0.4 mV toward worse at ff_hot", below). A fix needs the
+select to wait for the comparator's decision, which the comparator does not signal; open, with the 1
+ns plan above.
+
+**Held difference 0.4 mV toward "worse" at ff_hot with the lean phase drivers.** The first cut of
+the one-delay drivers (commit 6d20cc9) moved every case's rd_a - rd_b at ff_hot by +0.3 to +0.5 mV
+against commit 55e3682 (nominal sample: margin 3.76 against 4.09 mV; sample 1: 3.75 against 4.14
+mV), while tt and ss_cold moved by 0.2 mV or less, either way. Cb's and Ca's paths had stopped being
+alike in two places: rd_b's reset switch had a nor2_1 and an inv_1 of its own, while rd_a's reset
+shared Ca's track drive (a nor2_1 with an inv_2, loaded by both switches), and Cb's track drive was
+a nor3_1 (with the sign-frame input) where Ca's was a nor2_1. The charge a switch leaves on a 27 fF
+read node or a 0.26 pF hold capacitor depends on how its two gates turn off; making the two paths
+alike removed the shift. Fix (commit 40e0ad2): rd_a's reset has its own nor2_1 and inv_1, as rd_b's
+has, and Ca's track drive is a nor3_1 with its third input tied low; the ff_hot nominal margin is
+4.26 mV (cases 6.03 4.27 5.40 6.31 5.90 4.26 5.56 6.37), against 4.09 mV with the drivers of commit
+55e3682 (6.04 4.09 5.40 6.24 6.07 4.14 5.49 6.60).
 
 **Decision threshold that moved with the simulator settings.** The decision bench's held
 difference rd_a - rd_b moved by up to 1.5 mV between settings that should not matter, and
@@ -261,10 +301,7 @@ start from the settled operating point.
 2026-12-21 on commit 62bc59f (eight runs at a time on eight cores) a decision run took 193 s on
 average and a search run up to 281 s, and the whole of CI 418 core-minutes against 240. The
 phases bench's run at ss_cold took 1006 s, most of it in ngspice's transient operating point
-(steps of 100 ns, no node sets). In a trial with the decision bench's node sets and steps of 10 ns
-the run at ss_cold finished within four minutes; its figures were not compared, and the bench
-keeps its settings for now. Three attempts, measured on the decision bench
-at tt:
+(steps of 100 ns, no node sets). Attempts, measured on the decision bench at tt:
 1. Simulator settings: trtol 7 with device bypass at reltol = 1e-4 took 146 s for a whole run
    where reltol = 1e-4 alone took 243 s (table above); both settings are as accurate.
 2. The record: a 25 ns maximum step and 300 ps bridge edges changed the time points by 5% or less;
@@ -273,8 +310,35 @@ at tt:
    device load time of a 1.2 us run, and their 16 dlygate4sd3_1 cells, with their slow internal
    nodes, cost the most: with buf_1 in their place the analysis took 25% less time. That would
    also halve the non-overlap, which is already under the plan's 1 ns.
-The budget needs phase drivers with fewer and cheaper delay cells for the same non-overlap, a
-design change that is still open (signoff/pending).
+4. Profile of one run (commit 55e3682, nominal sample, step_mv = 6, `rusage all`, on a machine
+   shared with other runs): 124.7 s, of which 2.3 s to read and expand the deck, 12.7 s for the
+   transient operating point and 110.4 s for the transient: 76.0 s loading the devices, 15.7 s
+   factoring, 4.6 s solving, 3.5 s in the truncation-error estimate; 51,380 Newton iterations
+   over 11,856 time points, 2,733 of them rejected, on 3,332 equations. With the 22 drives
+   replayed by PWL sources (0.2 ns edges at the recorded crossings; an experiment, not a design)
+   the run took 26.5 s: device load 14.3 s, 38,612 iterations, 1,356 rejected time points. The
+   phase drivers thus cost about 98 s of the 125: each kit transistor adds about 3 us of device
+   load to every iteration (1.48 against 0.37 ms an iteration), and their edges a third more
+   iterations.
+Fix: phase drivers of 202 transistors in place of 356 (commit 40e0ad2; datasheet, "One decision
+frame"): one clkdlybuf4s50_1 for each edge that hands a node over, shared by the drives that start
+there, each drive ending through one nor gate on the undelayed h. Timed one run at a time on the
+same machine, a decision run at tt took 67.6 s against 114.9 s for commit 55e3682 (the mean of two
+runs each; 43,364 against 51,380 iterations, device load 39 against 73 s). Beside one other run of
+ours, comp_offset at tt took 34.6 s against 58.0 s, search at tt (offset_mv = 37) 71.5 s against
+129.9 s, decision at ss_cold 69.4 s against 107.3 s, and decision at ff_hot, nominal and samples 1
+to 4, 339 s against 595 s. An earlier version of these drivers with two delay cells a hand-over,
+which met the 1 ns plan at ss_cold, took 91 s where its one-cell twin took 66 s (a pair of decision
+runs sharing the machine alike): the chained delay cells' slow internal nodes add iterations (50,649
+against 40,564), not only device load. The phases bench now starts from the decision bench's node
+sets, with the ring held in reset, and takes its transient operating point in steps of 10 ns. Its
+operating point at ss_cold alone (the bench's deck stopped at 1 ns, `rusage all`) took 808 s with
+the drivers of commit 55e3682 and the old settings, 10 s with the drivers of commit 40e0ad2 and the
+new settings, and 8 s with those drivers and the old settings: the slow operating point came from
+the old drivers more than from the settings. With the drivers of commit 55e3682 and the new settings
+a whole run at ss_cold took 134 s and gave 0.0304 ns for phases_outside and a least gap of 0.143 ns
+(CI: 0.0385 and 0.14 ns); with those of commit 40e0ad2, 91 to 103 s a corner. CI has not been rerun
+since; the budget stays open until it is (signoff/pending).
 
 **Crossing cases decided with a turned 1 mV sign at ss_cold.** In the nominal sample at ss_cold
 the two crossing cases whose "before" value is 1 mV held rd_a - rd_b of 7.2 and 7.7 mV, against
