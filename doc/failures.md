@@ -150,11 +150,10 @@ rdb's gate drive crosses 0.1 VDD 18 ps past the 2 ns that the phases_outside row
 half-phase ends (the row counts from the start of the bench clock's 1 ns edge, and includes the
 bench's clock buffer and the kit flip-flop). The path is a dfrtp_1, the or3_1 decode (h6 on its
 fastest pin) and the non-overlap and2_2; or3_2 and or3_4 are slower. Fix: the phase drivers of
-commits 6d20cc9 and 40e0ad2 end every drive through one nor gate (one and2b_1 for the decision
-strobe) on the undelayed h that starts the next half-phase, with nothing after it but the tg; rd_b's
-read ends on h0. The latest fall at ss_cold is now 1.80 ns after the edge starts (the decision
-strobe), rdb's 1.62 ns, and phases_outside reads 0 at tt, ss_cold and ff_hot (phases bench, commit
-40e0ad2).
+commits 6d20cc9 and 40e0ad2 end every rectifier switch drive through one nor gate on the undelayed h
+that starts the next half-phase, with nothing after it but the tg; rd_b's read ends on h0. The
+latest fall at ss_cold is now 1.80 ns after the edge starts (the decision strobe), rdb's 1.62 ns,
+and phases_outside reads 0 at tt, ss_cold and ff_hot (phases bench, commit 40e0ad2).
 
 **Non-overlap gaps under the planned 1 ns.** The phases bench's least gap between two switch drives
 that share a node was 0.50 ns at tt, 0.14 ns at ss_cold (Cb track to Cb read: the track drive's
