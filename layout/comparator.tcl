@@ -221,9 +221,13 @@ proc tgate {name side y} {
     return $xv
 }
 set sin_g [tgate XSIN -1 $yng]
-set sip_g [tgate XSIP 1 $ypg]
+# every gate via outside the pair, so that the drives' risers run beside ina and inb, not beside
+# inp, which floats between the two connections: with the pmos gate vias inside, azi_b and cmpd_b
+# coupled 0.34 and 0.36 fF into inp, and inp carried those kicks into rd_b and rd_a (Design
+# failures, Comparator layout)
+set sip_g [tgate XSIP -1 $ypg]
 set scn_g [tgate XSCN 1 $yng]
-set scp_g [tgate XSCP -1 $ypg]
+set scp_g [tgate XSCP 1 $ypg]
 hw m2 $yng [tx XI6N d] $sin_g
 
 # cmp and strobe buffers right to left, drains west
@@ -367,11 +371,18 @@ via1 $xq $yq2
 vw m2 $xq $yq2 $ytail
 via1 $xq 20.2
 foreach pt $T(XPT,d) {drop $pt $ypts}
-track $ypts [tx XPT d 0] 38.5
+track $ypts [tx XPT d 0] 38.79
 taph n $yAvdd 3.0 25.0
 rect nwell 2.6 26.2 25.4 30.55
 
 ring p $Ax1 $Ay1 $Ax2 $Ay2
+# a vss shield on m3 over the ring's lower side, between the azd and azd3 tracks below it and inn's
+# track above it: unshielded, those m3 tracks 4.5 um apart coupled 0.15 fF from azd3 into inn,
+# whose rise as the dummies turn on moved the threshold by about 1.4 mV at ff_hot (Design
+# failures, Comparator layout). It starts 2 um clear of Caz (capm.2b, capm.11) and takes vias
+# between the m2 lines that cross it.
+track $Ay1 15.2 [expr {$Ax2 + 0.17}]
+foreach x {15.4 17.0 19.0 21.0 23.0 26.3} {vstack $x $Ay1}
 
 # ---- preamp and latch in a p+ ring right of the OTA, mirrored about xb
 set xb 37.2
@@ -386,16 +397,24 @@ set yLI 21.8
 set yPI 26.6
 set yBvdd2 30.0
 set B(p1lo) 12.8
-set B(o1) 14.2; set B(o2) 14.9; set B(strb_b) 15.8
+# strb_b's track runs midway between o1's and o2's, whose spans mirror each other about xb, so that
+# the strobe edge couples alike into both latch outputs (with strb_b above o2, o2 took 1.02 fF
+# and o1 0.65 fF of it, which moved the threshold by about 2 mV at ff_hot)
+set B(o1) 14.1; set B(strb_b) 14.85; set B(o2) 15.6
 set B(x2) 19.1; set B(x1) 19.8; set B(ts) 20.5
 set B(p1) 23.8; set B(p2) 24.5
 set B(out) 28.4; set B(inn) 29.3
 
-# preamp pair at the top, next to out and inn: PI1 outer, PI2 inner, sources (pts) shared
-dev XPI1a $plvt [expr {$xb - 1.935}] $yPI 2 1 topc 1 botc 0
-dev XPI2a $plvt [expr {$xb - 0.645}] $yPI 2 1 topc 1 botc 0 flip 1
-dev XPI2b $plvt [expr {$xb + 0.645}] $yPI 2 1 topc 1 botc 0
-dev XPI1b $plvt [expr {$xb + 1.935}] $yPI 2 1 topc 1 botc 0 flip 1
+# preamp pair at the top, next to out and inn: PI1 outer, PI2 inner, sources (pts) shared. The
+# inner halves' drains are two diffusions 0.31 um apart, not one shared one, so that p2 carries as
+# much drain junction as p1 (two end diffusions each): a shared inner drain left p2 0.58 um2 short
+# (and x2, below, 0.29 um2), which with x2 moved the threshold by about 1.7 mV at ff_hot (Design
+# failures, Comparator layout)
+set dsp 0.3
+dev XPI1a $plvt [expr {$xb - 1.935 - $dsp}] $yPI 2 1 topc 1 botc 0
+dev XPI2a $plvt [expr {$xb - 0.645 - $dsp}] $yPI 2 1 topc 1 botc 0 flip 1
+dev XPI2b $plvt [expr {$xb + 0.645 + $dsp}] $yPI 2 1 topc 1 botc 0
+dev XPI1b $plvt [expr {$xb + 1.935 + $dsp}] $yPI 2 1 topc 1 botc 0 flip 1
 hw m1 [ty XPI2a gt] [tx XPI2a gt] [tx XPI2b gt] 0.23
 drop [t XPI1a gt] $B(out) h
 drop [t XPI1b gt] $B(out) h
@@ -403,16 +422,20 @@ drop [list $xb [ty XPI2a gt]] $B(inn) h
 drop [t XPI1a d] $B(p1)
 drop [t XPI1b d] $B(p1)
 drop [t XPI2a d] $B(p2)
+drop [t XPI2b d] $B(p2)
 drop [t XPI1a s] $ypts
 drop [t XPI1b s] $ypts
 track $B(out) 28.5 [tx XPI1b gt]
 track $B(inn) 29.3 $xb
 
-# latch input pair under it, same pattern: LI1 outer (gate p2), LI2 inner (gate p1)
-dev XLI1a $plvt [expr {$xb - 0.96}] $yLI 1 0.35 topc 1 botc 0
-dev XLI2a $plvt [expr {$xb - 0.32}] $yLI 1 0.35 topc 1 botc 0 flip 1
-dev XLI2b $plvt [expr {$xb + 0.32}] $yLI 1 0.35 topc 1 botc 0
-dev XLI1b $plvt [expr {$xb + 0.96}] $yLI 1 0.35 topc 1 botc 0 flip 1
+# latch input pair under it, same pattern: LI1 outer (gate p2), LI2 inner (gate p1); its inner
+# drains too are two diffusions, here 1.6 um apart, so that their drops to x2 clear LT's drain
+# riser on the axis
+set dli 0.8
+dev XLI1a $plvt [expr {$xb - 0.96 - $dli}] $yLI 1 0.35 topc 1 botc 0
+dev XLI2a $plvt [expr {$xb - 0.32 - $dli}] $yLI 1 0.35 topc 1 botc 0 flip 1
+dev XLI2b $plvt [expr {$xb + 0.32 + $dli}] $yLI 1 0.35 topc 1 botc 0
+dev XLI1b $plvt [expr {$xb + 0.96 + $dli}] $yLI 1 0.35 topc 1 botc 0 flip 1
 hw m1 [ty XLI2a gt] [tx XLI2a gt] [tx XLI2b gt] 0.23
 drop [t XLI1a gt] $B(p2) h
 drop [t XLI1b gt] $B(p2) h
@@ -420,6 +443,7 @@ drop [list $xb [ty XLI2a gt]] $B(p1) h
 drop [t XLI1a d] $B(x1)
 drop [t XLI1b d] $B(x1)
 drop [t XLI2a d] $B(x2)
+drop [t XLI2b d] $B(x2)
 drop [t XLI1a s] $B(ts)
 drop [t XLI1b s] $B(ts)
 track $B(p1) 30.5 [tx XPI1b d]
@@ -517,11 +541,15 @@ hw m1 12.0 $Ax2 $Bx1 0.48
 # ---- bus between the drive rows and the rings, then supplies
 set X(inp) 7.2; set X(strb_b) 7.2; set X(azd) 7.9; set X(r_b) 7.9; set X(azd3) 8.6; set X(s_b) 8.6
 
+# inp rises on m2 at xq, jogs on m2 to the mirror's shared source column and rises there to its
+# lower track. Its m3 track under azd's (0.7 um pitch) had made 0.39 fF from azd to inp: azd rises
+# at the start of auto-zero while inp floats, and inp then shares that charge with rd_b (2.4 mV
+# on the held "before" sample at ff_hot; Design failures, Comparator layout). Now 0.07 fF.
+set xinp [tx XM3a s]
 vw m2 $xq $ymid $X(inp)
-via2 $xq $X(inp)
-vw m2 $rx(inp) $X(inp) $L(inp)
-via2 $rx(inp) $X(inp)
-track $X(inp) $rx(inp) $xq
+hw m2 $X(inp) $xinp $xq
+vw m2 $xinp $X(inp) $L(inp)
+via2 $xinp $L(inp)
 
 stub [tx XI9P d] [ty XI9P d] $X(strb_b)
 via2 $xb $X(strb_b)

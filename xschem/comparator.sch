@@ -371,23 +371,3 @@ C {lab_pin.sym} 1780 1800 0 0 {name=l236 lab=q}
 C {lab_pin.sym} 1820 1830 0 1 {name=l237 lab=vss}
 C {lab_pin.sym} 1820 1800 0 1 {name=l238 lab=vss}
 T {nand sr latch} 1840 1840 0 0 0.2 0.2 {}
-C {capa.sym} 0 2000 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1970 0 1 {name=l239 lab=inp}
-C {lab_pin.sym} 0 2030 0 1 {name=l240 lab=vss}
-T {wire load estimate: two tgs to the pair} 40 2040 0 0 0.2 0.2 {}
-C {capa.sym} 360 2000 0 0 {name=CW2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 360 1970 0 1 {name=l241 lab=inn}
-C {lab_pin.sym} 360 2030 0 1 {name=l242 lab=vss}
-T {wire load estimate: caz, switch and latch gate} 400 2040 0 0 0.2 0.2 {}
-C {capa.sym} 720 2000 0 0 {name=CW3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 720 1970 0 1 {name=l243 lab=out}
-C {lab_pin.sym} 720 2030 0 1 {name=l244 lab=vss}
-T {wire load estimate: ota output to the preamp} 760 2040 0 0 0.2 0.2 {}
-C {capa.sym} 1080 2000 0 0 {name=CW4 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1080 1970 0 1 {name=l245 lab=p1}
-C {lab_pin.sym} 1080 2030 0 1 {name=l246 lab=vss}
-T {wire load estimate: preamp to latch} 1120 2040 0 0 0.2 0.2 {}
-C {capa.sym} 1440 2000 0 0 {name=CW5 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1440 1970 0 1 {name=l247 lab=p2}
-C {lab_pin.sym} 1440 2030 0 1 {name=l248 lab=vss}
-T {wire load estimate: preamp to latch} 1480 2040 0 0 0.2 0.2 {}
