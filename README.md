@@ -25,8 +25,10 @@ on Chip Learning" (Vidal-Verdu, Navas, Rodriguez-Vazquez), section 3, Fig. 3(b).
 
 ## Results
 
-Every circuit figure below is from the schematic. The comparator is drawn (layout/comparator.tcl,
-built by `make layout`) but not yet extracted into the benches. The rows of the
+Every circuit figure below is from a CI run on the schematic. Since then the comparator's layout
+(layout/comparator.tcl, built by `make layout`) is extracted into every bench that holds the
+comparator, and has its own configuration (signoff/comparator.toml); the first figures on it are
+in the design failures (doc/failures.md, section Comparator layout). The rows of the
 specification come first, then the project's own rows for the block budgets. Misses and parts
 not built yet are listed in `signoff/pending`, which CI prints.
 

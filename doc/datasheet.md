@@ -5,8 +5,8 @@ mid-code and keeps a step only when |F-T| fell, F being the channel output and T
 level. The decision core rectifies before it subtracts, so the difference stage's offset acts
 alike on the two samples that each decision compares, and an auto-zeroed regenerative
 comparator makes the decision. Supply 1.62 to 1.98 V, -40 to 125 C, 10 MHz clock. Every figure
-below is from the schematic; each names the run that made it. The comparator is drawn but not yet
-simulated extracted.
+below is from the schematic; each names the run that made it. The comparator is drawn, and every
+bench that holds it now simulates its layout extracted; those runs are not in these tables yet.
 
 ## Pins of nevtrim_core
 
@@ -135,14 +135,15 @@ Written by doc/crossings.py from the crossings run of 2026-12-21 on commit 30bc3
 
 ## Area
 
-The comparator is drawn, 49.3 x 32.4 um: 1597 um2 in a trial `signoff run` of a configuration of
-its own (kind analog) on the layout of commit 37cb536, whose DRC, LVS and extraction passed. That
-configuration waits until the extracted comparator holds every decision row (signoff/pending). The other blocks are not drawn yet; their MIM capacitors alone take about 24,000 um2 (the vr
-and vcm decoupling in the bias block and the dac's 22 pF).
+The comparator is drawn, 49.3 x 32.4 um: 1597 um2 in `signoff run signoff/comparator.toml` on the
+layout of commit 82871de, whose DRC, LVS and extraction passed. The other blocks are not drawn
+yet; their MIM capacitors alone take about 24,000 um2 (the vr and vcm decoupling in the bias
+block and the dac's 22 pF).
 
 ![comparator layout](comparator_layout.png)
 
-The comparator's layout (doc/layout_png.py): left, the OTA in its p+ ring, with the bias row on top,
-the input pair as a common-centroid quad with poly dummies over its nfet mirror, and Caz beside
-them; right, the preamp and latch in their own ring, mirrored about one axis; along the bottom,
-the drive rows (auto-zero and compare buffers, input gates, strobe buffer, output latch).
+The comparator's layout (doc/layout_png.py, layout of commit 82871de): left, the OTA in its p+
+ring, with the bias row on top, the input pair as a common-centroid quad with poly dummies over its
+nfet mirror, and Caz beside them; right, the preamp and latch in their own ring, mirrored about
+one axis; along the bottom, the drive rows (auto-zero and compare buffers, input gates, strobe
+buffer, output latch).

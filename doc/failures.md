@@ -316,8 +316,57 @@ after 89 of 93 decision runs), samples 4, 13 and 14 at ff_hot decided the crossi
 samples on the schematic decided every case; the missed "worse" kept the first calibration
 running, so the second never started and five cases counted wrong. The drawn nets carry 7 to
 26 fF where the schematic estimated 1 to 2 fF (inn 26 fF, 17 of it to vss around Caz; inn to out
-3.4 fF). Open: the comparator stays a schematic in the benches, and the layout in signoff/pending,
-until the extracted comparator holds every decision row.
+3.4 fF). Neither of those two moved the threshold. comp_offset (nominal sample, ff_hot) read
+-1.125 mV on the schematic without its wire loads and +0.875 mV extracted. Cause: five unequal
+parasitics, each found by deleting it from a copy of the extracted netlist and rerunning
+comp_offset, or a deck of the comparator alone with ideal drives (now the comp_alone bench):
+
+| parasitic | drawn as before | threshold moved by (ff_hot) | mend | now |
+|---|---|---|---|---|
+| strb_b to o1 / o2 | 0.65 / 1.02 fF | +2.1 mV (alone) | strb_b's track midway between o1's and o2's | 1.10 / 1.13 fF |
+| drain junction of p1 / p2 and x1 / x2 | 1.28 / 0.70 and 0.99 / 0.70 um2 | -1.7 mV (alone) | the inner halves' drains of the preamp and latch pairs as two diffusions, not one shared | equal |
+| azd3 to inn | 0.215 fF | +1.4 mV (alone) | vss shield on m3 between the azd, azd3 tracks and inn's track, 4.5 um apart | 0.065 fF |
+| azd, azd3 to inp | 0.39, 0.08 fF | +3.5 mV (comp_offset) | inp's bus track on m2, away from azd's | 0.07, 0.09 fF |
+| azi_b / cmpd_b to inp | 0.34 / 0.36 fF | +1.5 mV (comp_offset) | the input gates' pmos gate vias outside the pair | 0.05 / 0.06 fF |
+
+The first three act in the comparator itself: the strobe edge kicks o1 and o2 unequally, unequal
+junctions load the preamp's and the latch's two sides unequally, and the dummy switch on inn
+injects more than the half of the switch's charge it is sized for. The last two act through the
+read path: inp floats between its two input gates, and charge that a drive edge puts on it while
+it floats goes into rd_b when auto-zero starts and into rd_a when the compare starts. azd rises
+while inp floats, just before inp joins rd_b; in the waveforms of one comp_offset frame at ff_hot,
+rd_b held 2.4 mV more with that coupling than without it, before the auto-zero ended. The
+extracted comparator with the mends, against the schematic without wire loads (nominal sample;
+comp_offset at 0.125 mV resolution, comp_alone at 0.03 mV; layout of commit 82871de):
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| comp_offset, schematic | -1.375 | -0.125 | -1.125 |
+| comp_offset, extracted as before | | | +0.875 |
+| comp_offset, extracted, mended | -1.625 | -0.875 | -1.125 |
+| comp_alone, schematic | +0.031 | +0.094 | -0.156 |
+| comp_alone, extracted, mended | +0.344 | +0.219 | +0.344 |
+
+The decision bench (step_mv = 6) on the mended extracted comparator decides every case in the
+nominal sample at tt, ss_cold and ff_hot (least held rd_a - rd_b 3.59, 3.37 and 3.83 mV) and, run
+by hand from the bench's deck with each sample's seed, in samples 4, 13 and 14 at ff_hot (4.21,
+4.61 and 4.07 mV; on the schematic 4.84, 4.65 and 5.04 mV). Its held differences lean 0.5 to
+0.9 mV further toward "worse" than on the schematic (half the difference of cases 1 and 2 in those
+three samples; sample 14: 6.24 and 4.20 mV, against 5.25 and 5.04 mV), which is not traced yet.
+comp_offset at tt reads -0.375, -1.375 and -1.375 mV in samples 1 to 3 extracted, and -0.875,
+-0.875 and -1.375 mV on the schematic. A sample is not the same circuit in the two: the extracted
+netlist holds each pair as its drawn halves, each with its own mismatch draw, in another order,
+so one seed draws other mismatch there than on the schematic.
+Open: the full row decision_6mv (30 samples at three corners) has not been rerun on this layout,
+and comp_alone misses the architecture's 0.3 mV at tt and ff_hot by 0.044 mV (signoff/pending),
+mostly from p1's and p2's unequal coupling to the latch's tail, strb_b, x and o nodes (without
+their wiring capacitance the extracted comparator reads 0.75 mV lower at ff_hot): their two
+tracks run at two heights and pts's track passes beside p2's on one side.
+
+**The auto-zero loop row on the drawn comparator waits for the bias layout.** The az_loop bench
+feeds the comparator from the bias block, which has no layout, so its row az_phase_margin in the
+comparator's own configuration is judged on a schematic and stays open (signoff/pending), though
+the comparator in it is the extracted one: 90.0, 85.9 and 92.4 deg at tt, ss_cold and ff_hot.
 
 ## Decision threshold: read path and comparator
 
