@@ -347,21 +347,39 @@ comp_offset at 0.125 mV resolution, comp_alone at 0.03 mV; layout of commit 8287
 | comp_alone, schematic | +0.031 | +0.094 | -0.156 |
 | comp_alone, extracted, mended | +0.344 | +0.219 | +0.344 |
 
-The decision bench (step_mv = 6) on the mended extracted comparator decides every case in the
-nominal sample at tt, ss_cold and ff_hot (least held rd_a - rd_b 3.59, 3.37 and 3.83 mV) and, run
-by hand from the bench's deck with each sample's seed, in samples 4, 13 and 14 at ff_hot (4.21,
-4.61 and 4.07 mV; on the schematic 4.84, 4.65 and 5.04 mV). Its held differences lean 0.5 to
-0.9 mV further toward "worse" than on the schematic (half the difference of cases 1 and 2 in those
-three samples; sample 14: 6.24 and 4.20 mV, against 5.25 and 5.04 mV), which is not traced yet.
-comp_offset at tt reads -0.375, -1.375 and -1.375 mV in samples 1 to 3 extracted, and -0.875,
--0.875 and -1.375 mV on the schematic. A sample is not the same circuit in the two: the extracted
-netlist holds each pair as its drawn halves, each with its own mismatch draw, in another order,
-so one seed draws other mismatch there than on the schematic.
-Open: the full row decision_6mv (30 samples at three corners) has not been rerun on this layout,
-and comp_alone misses the architecture's 0.3 mV at tt and ff_hot by 0.044 mV (signoff/pending),
+A mismatch sample is not the same circuit extracted and on the schematic, nor on two layouts: the
+extracted netlist holds each pair as its drawn halves, each with its own mismatch draw, in an order
+that follows the layout, so one seed draws other mismatch in each. The decision bench
+(step_mv = 6) on the mended extracted comparator decides every case in the nominal sample at tt,
+ss_cold and ff_hot (least held rd_a - rd_b 3.59, 3.37 and 3.83 mV). At ff_hot its held
+differences lean further toward "worse" than on the schematic: half the difference of cases 1 and
+2 is 1.37 mV, against 0.90 mV in the record of `make convergence` above (schematic with its wire
+loads); not traced yet. comp_offset at tt reads -0.375, -1.375 and -1.375 mV in samples 1 to 3
+extracted, and -0.875, -0.875 and -1.375 mV on the schematic without wire loads.
+comp_alone misses the architecture's 0.3 mV at tt and ff_hot by 0.044 mV (signoff/pending),
 mostly from p1's and p2's unequal coupling to the latch's tail, strb_b, x and o nodes (without
 their wiring capacitance the extracted comparator reads 0.75 mV lower at ff_hot): their two
 tracks run at two heights and pts's track passes beside p2's on one side.
+
+**The mended comparator decides a 5.6 mV held difference wrong in one sample at ff_hot.** The
+decision bench (step_mv = 6) on the layout of commit 82871de at ff_hot, nominal and samples 1
+to 14 (`signoff sim`) and 15 to 30 (by hand from the bench's deck with each sample's seed):
+every case in the nominal sample and in 29 of the 30 samples (least held rd_a - rd_b 2.87 mV,
+sample 16; samples 4, 13 and 14, here other mismatch draws than the ones that failed before,
+4.21, 4.61 and 4.07 mV); in sample 12 two cases count wrong, case 7 and case 8, which the
+calibration that case 7 kept running never reached. In sample 12, case 7 (-7 to 1 mV, "not
+worse") held rd_a - rd_b at -5.6 mV, the OTA and preamp turned that into 37 mV between p1 and p2
+at the strobe, and the latch still resolved "worse": o1 led o2 by 86 mV 1 ns after the strobe and o2 overtook it 0.3 ns later. In
+case 3 of the same run (48 mV between p1 and p2) o1 won. The comparator alone in that sample reads
++0.28 mV (comp_alone, ff_hot, 30 samples: -3.16 to +3.16 mV). Cause: moving strb_b's track
+between o1's and o2's left o1 over the latch's vss rail and o2 over its p row, and o1 extracts at
+4.55 fF against o2's 4.07 fF; in this sample's latch mismatch the heavier o1 loses the race. With
+0.48 fF added from o2 to vss in the extracted netlist, or with o1's and o2's wiring capacitance
+removed, sample 12 decides every case. A drawn vdd strip beside o2's track that brought o2 to
+4.57 fF against o1's 4.61 fF moved comp_alone to +0.59, +0.28 and +1.47 mV at tt, ss_cold and
+ff_hot, so it was not kept: the latch needs o1 and o2 drawn alike in each of their couplings, not
+a dummy load. Open (signoff/pending), with the full row decision_6mv, which has not been rerun on
+this layout at tt and ss_cold.
 
 **The auto-zero loop row on the drawn comparator waits for the bias layout.** The az_loop bench
 feeds the comparator from the bias block, which has no layout, so its row az_phase_margin in the
