@@ -91,8 +91,11 @@ clean:
 # and comp_offset at ss_cold and ff_hot, and of the decision at 3 mV at every corner (a few hours
 # of CPU); the datasheet's mismatch table is written from these folders by doc/mismatch.py
 mismatch: all
-	-signoff sim benches/mismatch.toml rectifier diffstage comp_offset --corner ss_cold,ff_hot \
-		--samples 30 -j $(shell nproc) --out $(BUILD)/mismatch/blocks
+	-signoff sim benches/mismatch.toml diffstage --corner ss_cold,ff_hot --samples 30 -j $(shell nproc) \
+		--out $(BUILD)/mismatch/stage
+	-signoff sim benches/mismatch.toml rectifier comp_offset --corner ss_cold,ff_hot --samples 30 \
+		-j $(shell nproc) --out $(BUILD)/mismatch/blocks
+	-signoff sim benches/mismatch.toml read_offset --samples 30 -j $(shell nproc) --out $(BUILD)/mismatch/read
 	-signoff sim benches/mismatch.toml decision --at step_mv=3 --samples 30 -j $(shell nproc) \
 		--out $(BUILD)/mismatch/decision
 	python3 doc/mismatch.py $(BUILD)/mismatch "mismatch run of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
