@@ -130,3 +130,72 @@ Second reading
        the swap, with each input device's body on its own source, cascoded tails and a 640/1 um
        pair (at 400/1 um the tail cascode had 40 mV at ss_cold).
      - rectifier bench; diffstage bench, row stage_headroom_250.
+
+Repairs while the circuit was drawn and its threshold made trustworthy
+----------------------------------------------------------------------
+
+Each repair below has its record in Design failures (the section named) and the run that shows
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 34 26
+
+   * - #
+     - Fault
+     - Repair
+     - Shown by
+   * - 1
+     - The decision threshold moved by millivolts with simulator settings that should not matter
+       (Benches, "Decision threshold that moved with the simulator settings").
+     - Every bench at reltol = 1e-4 with device bypass, trtol 7 also where the logic is
+       co-simulated, 100 GOhm node shunts.
+     - ``make convergence``: the decision bench's held differences at these settings and with
+       reltol and chgtol tightened by ten, three corners (table in Design failures).
+   * - 2
+     - comp_offset's bracket of +-4 mV pinned five samples at its edge.
+     - +-16 mV successive approximation in one transient; a sample whose decision never turns
+       prints no offset and fails its run.
+     - comp_offset bench, 30 samples at tt in CI.
+   * - 3
+     - The phase drivers held 356 of the decision deck's 500 transistors; a decision run took
+       193 s in CI against its 90 s budget, and the phases bench's operating point 1000 s at
+       ss_cold.
+     - One delay cell for each edge that hands a node over, each drive ending through one nor
+       gate (202 transistors); Cb's and Ca's drive paths alike; node sets and 10 ns steps for the
+       phases bench's operating point.
+     - phases bench (phases_overlap, phases_outside at every corner); the README's CPU table.
+   * - 4
+     - The half-phase ring of kit flip-flops lost its token at ff_hot in the phases bench: a
+       master latch's storage node and a floating keeper node of one size mis-shared charge at
+       ngspice's default tolerances (Benches, "Half-phase ring lost its token at ff_hot").
+     - The converged settings of repair 1, under which the latch holds; the ring clocked through
+       a kit clock buffer, as a clock tree would.
+     - phases bench at ff_hot (phases_overlap).
+   * - 5
+     - Extracted, the decision comparator called a 4 mV held difference "not worse" at ff_hot:
+       strb_b, the preamp's and latch's shared inner drains, azd3 near inn, and azd, azi_b and
+       cmpd_b near the floating inp coupled unequally (Comparator layout).
+     - strb_b midway between o1 and o2, inner drains split, a vss shield between the drive bus
+       and inn, inp's bus on metal 2 away from azd, the input gates' pmos gate vias outside the
+       pair; the schematic's estimated wire loads removed.
+     - decision bench on the extracted comparator; comp_alone (the comparator's own threshold)
+       in signoff/comparator.toml, with the planted fault comparator_cross_diagonal that LVS
+       refuses.
+   * - 6
+     - The dac read 29 LSB and 400 ns at ff, -40 C, 1.98 V: its static sweep took a false
+       operating point from its PWL code sources (Bias and dac).
+     - Plain dc sources for the static sweep; a sweep point whose code inputs are off their
+       levels fails both figures.
+     - dac bench at the crossings (datasheet, Crossings).
+   * - 7
+     - With nothing held the read nodes sit several millivolts above vr, and rd_a above rd_b.
+     - Traced to the read switches' channel charge when they close (benches/read_offset.sp with
+       the switches made ideal in a copy: Decision threshold, "Read nodes above vr with nothing
+       held"); it acts alike on both reads except for rd_a - rd_b, which the error budget carries.
+     - read_offset bench, 30 samples at tt outside CI (datasheet, Mismatch).
+   * - 8
+     - A bias that never started voided its start-up run instead of failing it.
+     - t_up in the startup bench's may_fail, so start_us reads the run's length; the planted
+       fault bias_startup_pulldown (the start-up injector's drain on vbn) must fail bias_startup.
+     - the fault check of signoff/nevtrim.toml in CI.

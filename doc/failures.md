@@ -523,6 +523,35 @@ the comparator in it is the extracted one: 90.0, 85.9 and 92.4 deg at tt, ss_col
 
 ## Decision threshold: read path and comparator
 
+**Read nodes above vr with nothing held.** With F = T the read nodes sit above vr once read, by
+5.0 (rd_b) and 6.4 mV (rd_a) at tt, 2.1 and 3.3 mV at ss_cold and 10.2 and 11.0 mV at ff_hot
+(read_offset bench, nominal sample, extracted comparator, commit 937ef4b), while Cb's plates
+are 0.02 mV apart at the end of its track window: the charge arrives between track end and read.
+Which switch puts it there was found on copies of the deck (commit 55e3682, schematic, tt, same
+bench), each with one set of switches made ideal (ngspice sw, no channel charge):
+
+| switches made ideal | rd_b - vr (mV) | rd_a - vr (mV) | rd_a - rd_b (mV) |
+|---|---|---|---|
+| none | 3.88 | 4.89 | 0.86 |
+| Cb's and Ca's track switches | 7.81 | 9.00 | 1.36 |
+| the rd_b and rd_a reset switches | 5.57 | 6.93 | 1.25 |
+| the read switches (top plate to rd, bottom plate to vr) | -4.65 | -4.40 | -0.06 |
+
+Neither the reset switches' charge nor the top plates' parasitics cause it: both pull the read
+nodes down (the reset switch drops rd_b by 19.5 mV on its 27 fF as it opens; the top plate falls
+from the track level toward vr at the read, and its parasitic capacitance draws charge from Cb).
+The read switches do: as their nfets turn on (gate 0 to VDD with the channel at about 0.55 V, while
+their pfets barely conduct there) the channel charge they draw lifts the read node and the top
+plate together by about 8.5 mV at tt. It acts alike on rd_a and rd_b, so it leaves a common shift
+of the comparator's inputs (within the 0.45 to 0.75 V range, rows comparator_cm_low and
+comparator_cm_high), except for rd_a - rd_b: 0.86 mV at tt on the schematic and 1.20, 1.06 and
+0.86 mV at tt, ss_cold and ff_hot on the extracted comparator, leaning toward "worse", nearly all
+of it from the read switches. It is of the size of the read path's systematic part of the decision threshold in
+the threshold table below (mean -0.79 mV at the channel input over 30 samples, schematic, CI run on
+commit 62bc59f; there a negative threshold is a lean toward "worse"); its spread over samples is in the datasheet's mismatch table (row
+mismatch_read_offset). Not mended: a read switch whose two devices cancel at 0.55 V would need a
+pfet far larger than its nfet, or dummy halves; the error budget carries it instead.
+
 **Threshold against the drive edges, at the converged settings.** With the half-phase enables'
 edges at 0.1 ns in place of 1 ns, comp_offset's samples 1 to 8 at tt (schematic, from the
 run folders of the CI run of 2026-12-21 on commit 6f18c27) read -1.125, -0.875, -1.125, -1.375,
