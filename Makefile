@@ -71,7 +71,7 @@ test: cosim-check cosim-smoke
 # the decision bench at the configuration's settings and tightened by ten, three corners (about
 # an hour on one core; not part of CI, recorded in doc/failures.md)
 convergence: all
-	python3 benches/convergence.py tt ss_cold ff_hot
+	python3 benches/convergence.py -j 6 tt ss_cold ff_hot
 
 # the specification's crossings, outside CI: each block's shortest bench, two mismatch samples,
 # and one calibration where the comparator inputs come nearest their floor; the datasheet's
