@@ -2,9 +2,10 @@
 
     python3 doc/results.py CLONE "CI run of 2026-12-21 on commit 0123abc"
 
-CLONE is the folder in which .ci/run ran: its build/signoff/nevtrim/spec/table.md gives the
-rows, its run folders the CPU time of each bench, and build/ci_times.txt (written by .ci/run)
-the whole run's wall time and CPU time.
+CLONE is the folder in which .ci/run ran: its build/signoff/nevtrim/spec/table.md and
+build/signoff/comparator/spec/table.md give the rows of the whole circuit and of the drawn
+comparator alone, their run folders the CPU time of each bench, and build/ci_times.txt (written
+by .ci/run) the whole run's wall time and CPU time.
 """
 
 import pathlib
@@ -17,8 +18,8 @@ from nevtrim.report import bench_seconds, read_table, replace_block  # noqa: E40
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
-def results(rows, run):
-    lines = [f"Figures of {run}, from `signoff run signoff/nevtrim.toml`. \"Worst\" is the worst value "
+def results(rows, run, config="nevtrim"):
+    lines = [f"Figures of {run}, from `signoff run signoff/{config}.toml`. \"Worst\" is the worst value "
              "over the corners and samples of the row, at the corner named.", "",
              "| row | limit | worst | unit | where | status |", "|---|---|---|---|---|---|"]
     for row in rows:
@@ -48,14 +49,20 @@ def ci_times(path):
 def main():
     clone, run = pathlib.Path(sys.argv[1]), sys.argv[2]
     out = clone / "build/signoff/nevtrim"
+    alone = clone / "build/signoff/comparator"
     rows = read_table((out / "spec/table.md").read_text())
+    comparator_rows = read_table((alone / "spec/table.md").read_text())
     benches = bench_seconds(out / "spec")
+    for name, figures in bench_seconds(alone / "spec").items():
+        benches[f"{name} (comparator alone)"] = figures
     times = ci_times(clone / "build/ci_times.txt")
     readme = ROOT / "README.md"
     text = replace_block(readme.read_text(), "results", results(rows, run))
+    text = replace_block(text, "comparator", results(comparator_rows, run, "comparator"))
     readme.write_text(replace_block(text, "cpu", cpu(benches, times, run)))
     sheet = ROOT / "doc/datasheet.md"
-    sheet.write_text(replace_block(sheet.read_text(), "figures", results(rows, run)))
+    text = replace_block(sheet.read_text(), "figures", results(rows, run))
+    sheet.write_text(replace_block(text, "comparator", results(comparator_rows, run, "comparator")))
 
 
 if __name__ == "__main__":

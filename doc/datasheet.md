@@ -109,6 +109,13 @@ Figures of CI run of 2026-12-21 on commit 62bc59f, from `signoff run signoff/nev
 | Trim dac settling to 0.1 LSB after a one-code step into 0.2 pF (block budget) | at most 50 | 37.6 | ns | ss_cold | met on the schematic |
 <!-- end figures -->
 
+The drawn comparator on its own (signoff/comparator.toml: DRC, LVS and extraction of its layout,
+the auto-zero loop's phase margin, its own residual offset, and the planted layout fault):
+
+<!-- begin comparator -->
+Not yet written from a CI run.
+<!-- end comparator -->
+
 ## Crossings
 
 The specification's crossings of process, supply, temperature and passives, run outside CI by
