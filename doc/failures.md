@@ -301,23 +301,26 @@ bench runs at reltol = 1e-4 with bypass and rshunt = 1e11, and with trtol at 7 a
 logic is co-simulated (signoff/nevtrim.toml, [spice]). `make convergence` runs the decision bench at these settings and
 with reltol and chgtol tightened by ten (and no bypass) at each corner; its table is below.
 
-Record of `make convergence` (2026-12-21, on the schematic with the 640/1 um stage pair, nominal
-sample, step_mv = 6), rd_a - rd_b of cases 1 to 8 in mV:
+Record of `make convergence` on commit 5a4674b (extracted comparator, the phase drivers of one
+delay cell a hand-over, nominal sample, step_mv = 6): rd_a - rd_b of cases 1 to 8 in mV, and the
+decision threshold theta at the channel input that the cases near +-100 mV give (nevtrim.threshold;
+negative leans toward "worse"). The tightened runs drop bypass too. Wall time of one run, single-threaded
+beside up to six other runs: 85 to 92 s at the CI settings, 397 to 442 s tightened.
 
-| corner | settings | cases 1 to 8 | largest change |
-|---|---|---|---|
-| ss_cold | CI | 5.25 4.30 5.21 5.66 5.11 4.55 7.20 7.70 | |
-| ss_cold | tightened | 5.34 4.26 5.46 5.81 5.17 4.41 7.12 7.60 | 0.25 mV (case 3) |
-| ff_hot | CI | 6.04 4.24 5.36 6.37 5.95 4.25 5.44 6.62 | |
-| ff_hot | tightened | 6.12 4.11 5.37 6.48 6.01 4.15 5.33 6.58 | 0.13 mV (case 2) |
-| tt | CI | 5.97 4.07 5.19 6.32 5.70 4.31 5.18 6.45 | |
-| tt | tightened | 5.87 4.25 5.23 6.29, then stopped | 0.18 mV (case 2, of cases 1 to 4) |
+| corner | settings | cases 1 to 8 | theta (mV) | largest change |
+|---|---|---|---|---|
+| tt | CI | 6.94 3.58 5.44 6.69 6.77 3.56 5.47 6.82 | -1.891 | |
+| tt | tightened | 6.95 3.56 5.41 6.66 6.84 3.63 5.44 6.77 | -1.890 | 0.07 mV (case 5); theta 0.001 mV |
+| ss_cold | CI | 6.50 3.70 5.69 6.02 6.38 3.84 7.44 7.80 | -1.571 | |
+| ss_cold | tightened | 6.56 3.64 5.73 6.08 6.38 3.81 7.41 7.85 | -1.616 | 0.06 mV (case 1); theta 0.045 mV |
+| ff_hot | CI | 6.44 3.88 5.95 6.50 6.54 3.92 5.84 6.51 | -1.495 | |
+| ff_hot | tightened | 6.43 3.84 5.99 6.35 6.34 3.89 5.97 6.46 | -1.473 | 0.20 mV (case 5); theta 0.023 mV |
 
-At tt the tightened run stopped with "timestep too small" at 2.78 us, in the second calibration's
-sign frame, at an internal node of a kit and2b_1 cell (with 100 Newton iterations a time point as
-well; with bypass kept it stopped at 1.78 us on the logic's h7 pin), so only the first four cases
-compare there. Every decision keeps at least 4.07 mV of held difference, against changes of
-0.25 mV or less between the two settings.
+At every corner the threshold moves by less than 0.05 mV and no case by more than 0.2 mV when
+reltol and chgtol are tightened by ten, and every run decides every case right. An earlier record
+of this target (schematic comparator, the phase drivers of two delay cells a hand-over) stopped at
+tt with "timestep too small" at an internal node of a kit and2b_1 cell; the present drivers hold
+no and2b_1, and all six runs finished.
 
 **Operating points with the kit cells at mid-rail.** Under the converged settings one decision run
 at ss_cold (sample 17) called five of eight cases wrong, with a stage offset of -15.6 mV, and one
