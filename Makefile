@@ -93,8 +93,10 @@ clean:
 mismatch: all
 	-signoff sim benches/mismatch.toml diffstage --corner ss_cold,ff_hot --samples 30 -j $(shell nproc) \
 		--out $(BUILD)/mismatch/stage
-	-signoff sim benches/mismatch.toml rectifier comp_offset --corner ss_cold,ff_hot --samples 30 \
-		-j $(shell nproc) --out $(BUILD)/mismatch/blocks
+	-signoff sim benches/mismatch.toml comp_offset --corner ss_cold,ff_hot --samples 30 -j $(shell nproc) \
+		--out $(BUILD)/mismatch/offset
+	-signoff sim benches/mismatch.toml rectifier --corner ss_cold,ff_hot --samples 30 -j $(shell nproc) \
+		--out $(BUILD)/mismatch/rectifier
 	-signoff sim benches/mismatch.toml read_offset --samples 30 -j $(shell nproc) --out $(BUILD)/mismatch/read
 	-signoff sim benches/mismatch.toml decision --at step_mv=3 --samples 30 -j $(shell nproc) \
 		--out $(BUILD)/mismatch/decision

@@ -3,7 +3,8 @@
     python3 doc/mismatch.py build/mismatch "mismatch run of 2026-12-21 on commit 0123abc"
 
 For every row of benches/mismatch.toml: at each of its corners the number of samples, their
-mean, sigma, least and greatest value, and signoff's own verdict on the row (spec/table.md).
+mean, sigma, least and greatest value, and signoff's own verdict on the row (spec/table.md). A row
+that no run folder holds is written as not run.
 """
 
 import pathlib
@@ -39,7 +40,8 @@ def table(folder, run):
         raise ValueError(f"{folder} holds no run")
     for name, about, unit in rows():
         if about not in verdicts:
-            raise ValueError(f"no table in {folder} has a verdict on {name}")
+            lines.append(f"| {about} | {unit} | - | 0 | not run | | | | not run |")
+            continue
         stats = sample_statistics(values, name)
         for corner in sorted(stats):
             count, mean, sigma, least, greatest = stats[corner]
