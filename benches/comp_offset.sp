@@ -14,8 +14,9 @@
 * seven decisions all agree has its threshold outside the bracket: the run says so and prints
 * no offset.
 * The operating point is ngspice's transient one, 10 us from supplies at zero in steps of
-* 100 ns, with node sets that start the bias; Newton's and source stepping's attempts fail on
-* this circuit in every run and are skipped.
+* 10 ns, with node sets that start the bias; Newton's and source stepping's attempts fail on
+* this circuit in every run and are skipped. In steps of 100 ns it did not finish in 13 minutes
+* at ff_hot in four of six samples (the lean phase drivers, extracted comparator).
 *
 * Figures, at the channel input:
 *   offset_mv      the centre of the last interval, dx_8: where the decision turns, with the
@@ -103,7 +104,7 @@ xdut vdd 0 f t h0 h1 h2 h3 h4 h5 h6 h7 vdd 0 q_sign q_dec nevtrim_decision
 .save v(q_dec) v(xdut.vr) v(f) v(t) v(dx)
 
 .control
-optran 0 0 0 100n 10u 0
+optran 0 0 0 10n 10u 0
 run
 let eft = v(f) - v(t)
 let dxn = 0
