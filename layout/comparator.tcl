@@ -371,7 +371,8 @@ via1 $xq $yq2
 vw m2 $xq $yq2 $ytail
 via1 $xq 20.2
 foreach pt $T(XPT,d) {drop $pt $ypts}
-track $ypts [tx XPT d 0] 38.79
+# pts runs on past PI1b's source to cross p1's two drain drops as it crosses p2's two
+track $ypts [tx XPT d 0] 40.6
 taph n $yAvdd 3.0 25.0
 rect nwell 2.6 26.2 25.4 30.55
 
@@ -397,12 +398,50 @@ set yLI 21.8
 set yPI 26.6
 set yBvdd2 30.0
 set B(p1lo) 12.8
-# strb_b's track runs midway between o1's and o2's, whose spans mirror each other about xb, so that
-# the strobe edge couples alike into both latch outputs (with strb_b above o2, o2 took 1.02 fF
-# and o1 0.65 fF of it, which moved the threshold by about 2 mV at ff_hot)
-set B(o1) 14.1; set B(strb_b) 14.85; set B(o2) 15.6
-set B(x2) 19.1; set B(x1) 19.8; set B(ts) 20.5
-set B(p1) 23.8; set B(p2) 24.5
+# o1 and o2 run on two heights, lo beside the latch's vss rail and hi under strb_b's track. Each
+# output runs lo on its own side of xb and hi on the other, and the two cross on the axis, so that
+# o2's tracks are o1's mirrored about xb: with o1 lo and o2 hi all along (and strb_b between
+# them), o1 took 0.31 fF more to vss and 0.21 fF more to p1's lower track, 4.55 fF against o2's
+# 4.07 fF, and lost the latch's race against a 5.6 mV held difference at ff_hot (Design failures,
+# Comparator layout). strb_b's track has a gap over the crossing, so that each output's hi track
+# runs under it for the same length.
+set B(lo) 14.1; set B(hi) 14.85; set B(strb_b) 15.6
+# x1 and x2, and p1 and p2, cross on the axis in the same way, each pair on two heights: with
+# p1's track and p2's at two heights all along, p1 and p2 took unequal shares of the latch's
+# nodes, which held most of the comparator's own offset (0.34 mV at tt and ff_hot). A vss shield
+# runs between the p tracks and pts's, which comes in from the left and ran beside p2's only.
+set B(xlo) 19.1; set B(xhi) 19.8; set B(ts) 20.5
+set B(plo) 23.1; set B(phi) 23.8; set B(pshield) 24.5
+# x1 (LI1's outer drains, LP1, LR3) runs hi left of xb and lo right of it, x2 the other way; p1 (PI1's
+# outer drains, PL1, LI2's gates) runs lo left and hi right, p2 the other way
+proc xy {net x} {
+    global xb B
+    set left [expr {$x < $xb}]
+    switch $net {
+        o1 {return [expr {$left ? $B(lo) : $B(hi)}]}
+        o2 {return [expr {$left ? $B(hi) : $B(lo)}]}
+        x1 {return [expr {$left ? $B(xhi) : $B(xlo)}]}
+        x2 {return [expr {$left ? $B(xlo) : $B(xhi)}]}
+        p1 {return [expr {$left ? $B(plo) : $B(phi)}]}
+        p2 {return [expr {$left ? $B(phi) : $B(plo)}]}
+    }
+}
+# a pair's crossing on the axis: the first net steps on m3 from its left height to its right one,
+# the second passes over it on m4, with its m3 pieces ending 0.7 um either side of xb
+proc cross {a b xa1 xa2 xb1 xb2} {
+    global xb
+    set l [expr {$xb - 0.7}]; set r [expr {$xb + 0.7}]
+    track [xy $a $xa1] $xa1 $xb
+    vw m3 $xb [xy $a $xa1] [xy $a $xa2] 0.34
+    track [xy $a $xa2] $xb $xa2
+    track [xy $b $xb1] $xb1 $l
+    via3 $l [xy $b $xb1]
+    hw m4 [xy $b $xb1] $l $xb 0.3
+    vw m4 $xb [xy $b $xb1] [xy $b $xb2] 0.3
+    hw m4 [xy $b $xb2] $xb $r 0.3
+    via3 $r [xy $b $xb2]
+    track [xy $b $xb2] $r $xb2
+}
 set B(out) 28.4; set B(inn) 29.3
 
 # preamp pair at the top, next to out and inn: PI1 outer, PI2 inner, sources (pts) shared. The
@@ -419,10 +458,8 @@ hw m1 [ty XPI2a gt] [tx XPI2a gt] [tx XPI2b gt] 0.23
 drop [t XPI1a gt] $B(out) h
 drop [t XPI1b gt] $B(out) h
 drop [list $xb [ty XPI2a gt]] $B(inn) h
-drop [t XPI1a d] $B(p1)
-drop [t XPI1b d] $B(p1)
-drop [t XPI2a d] $B(p2)
-drop [t XPI2b d] $B(p2)
+foreach n {XPI1a XPI1b} {drop [t $n d] [xy p1 [tx $n d]]}
+foreach n {XPI2a XPI2b} {drop [t $n d] [xy p2 [tx $n d]]}
 drop [t XPI1a s] $ypts
 drop [t XPI1b s] $ypts
 track $B(out) 28.5 [tx XPI1b gt]
@@ -437,17 +474,23 @@ dev XLI2a $plvt [expr {$xb - 0.32 - $dli}] $yLI 1 0.35 topc 1 botc 0 flip 1
 dev XLI2b $plvt [expr {$xb + 0.32 + $dli}] $yLI 1 0.35 topc 1 botc 0
 dev XLI1b $plvt [expr {$xb + 0.96 + $dli}] $yLI 1 0.35 topc 1 botc 0 flip 1
 hw m1 [ty XLI2a gt] [tx XLI2a gt] [tx XLI2b gt] 0.23
-drop [t XLI1a gt] $B(p2) h
-drop [t XLI1b gt] $B(p2) h
-drop [list $xb [ty XLI2a gt]] $B(p1) h
-drop [t XLI1a d] $B(x1)
-drop [t XLI1b d] $B(x1)
-drop [t XLI2a d] $B(x2)
-drop [t XLI2b d] $B(x2)
+foreach n {XLI1a XLI1b} {drop [t $n gt] [xy p2 [tx $n gt]] h}
+# LI2's gate strap rises to p1 at two points 0.7 um either side of the axis, clear of the crossing
+foreach dx {-0.7 0.7} {
+    set x [expr {$xb + $dx}]
+    drop [list $x [ty XLI2a gt]] [xy p1 $x] h
+}
+drop [t XLI1b d] [xy x1 [tx XLI1b d]]
+foreach n {XLI2a XLI2b} {drop [t $n d] [xy x2 [tx $n d]]}
 drop [t XLI1a s] $B(ts)
 drop [t XLI1b s] $B(ts)
-track $B(p1) 30.5 [tx XPI1b d]
-track $B(p2) [tx XLI1a gt] 43.9
+# p1's track starts at its riser on the left side of the ring, p2's ends at its riser on the right;
+# each runs on the other side to the mirror image of that end's last drop
+cross p2 p1 [tx XPI1a d] 43.9 30.5 [tx XPI1b d]
+# the shield over the p tracks, tied to the ring at both ends
+track $B(pshield) $Bx1 $Bx2
+vstack $Bx1 $B(pshield)
+vstack $Bx2 $B(pshield)
 
 # regeneration columns at pitch 1.4: LT on the axis, then LP/LN, LR1/LR2, S1/S2, LR3/LR4
 for {set i -4} {$i <= 4} {incr i} {set bc($i) [expr {$xb + 1.4 * $i}]}
@@ -466,21 +509,30 @@ set g(-3) [gvia $bc(-3) 1 $ybm]
 set g(-1) [gvia $bc(-1) -1 $ybm]
 set g(1) [gvia $bc(1) 1 $ybm]
 set g(3) [gvia $bc(3) -1 $ybm]
-drop [t XLN1 d] $B(o1)
-stub $g(1) $ybm $B(o1)
-stub $g(-3) $ybm $B(o1)
-drop [t XLN2 d] $B(o2)
-stub $g(-1) $ybm $B(o2)
-stub $g(3) $ybm $B(o2)
+drop [t XLN1 d] [xy o1 [tx XLN1 d]]
+stub $g(1) $ybm [xy o1 $g(1)]
+stub $g(-3) $ybm [xy o1 $g(-3)]
+drop [t XLN2 d] [xy o2 [tx XLN2 d]]
+stub $g(-1) $ybm [xy o2 $g(-1)]
+stub $g(3) $ybm [xy o2 $g(3)]
 
 pdev XLT $pfet $bc(0) 0.42 0.5 0 $ybpg
 torail XLT $yBvdd1
 drop [t XLT d] $B(ts)
 track $B(ts) [tx XLI1a s] [tx XLI1b s]
-# strb_b comes up the axis, through the gap between PL1 and PL2
-via1 [tx XLT gb] [ty XLT gb]
-vw m2 [tx XLT gb] [ty XLT gb] 7.2
-via2 [tx XLT gb] $B(strb_b)
+# strb_b comes up the axis, through the gap between PL1 and PL2, and forks under the latch into two
+# risers 0.8 um either side of it, which feed the two halves of its track and meet again on m1 at
+# LT's gate, so that the axis stays free for o1's and o2's crossing
+set xsl [expr {$xb - 0.8}]; set xsr [expr {$xb + 0.8}]
+set ysf $yBvss
+vw m2 $xb $ysf 7.2
+hw m2 $ysf $xsl $xsr
+foreach x [list $xsl $xsr] {
+    vw m2 $x $ysf [ty XLT gb]
+    via2 $x $B(strb_b)
+    via1 $x [ty XLT gb]
+}
+hw m1 [ty XLT gb] $xsl $xsr 0.23
 
 # resets, gate vias lifted above the gate pad, clear of the drain line
 proc lr {name x flip side} {
@@ -497,20 +549,22 @@ lr XLR3 $bc(-4) 1 -1
 lr XLR1 $bc(-2) 1 -1
 lr XLR2 $bc(2) 0 1
 lr XLR4 $bc(4) 0 1
-drop [t XLR1 d] $B(o1)
-drop [t XLR2 d] $B(o2)
-drop [t XLR3 d] $B(x1)
-drop [t XLR4 d] $B(x2)
+drop [t XLR1 d] [xy o1 [tx XLR1 d]]
+drop [t XLR2 d] [xy o2 [tx XLR2 d]]
+drop [t XLR3 d] [xy x1 [tx XLR3 d]]
+drop [t XLR4 d] [xy x2 [tx XLR4 d]]
 # LP1's source is too near LI1's drain for two pads: it joins that pad on m2
+set y [xy x1 [tx XLP1 s]]
 via1 [tx XLP1 s] [ty XLP1 s]
-vw m2 [tx XLP1 s] [ty XLP1 s] $B(x1)
-hw m2 $B(x1) [tx XLP1 s] [tx XLI1a d] 0.38
-drop [t XLP2 s] $B(x2)
-track $B(o1) $g(-3) $g(1)
-track $B(o2) $g(-1) $g(3)
-track $B(strb_b) [expr {$bc(-4) - 0.3}] [expr {$bc(4) + 0.3}]
-track $B(x1) [tx XLR3 d] [tx XLI1b d]
-track $B(x2) [tx XLI2a d] [tx XLR4 d]
+vw m2 [tx XLP1 s] [ty XLP1 s] $y
+hw m2 $y [tx XLP1 s] [tx XLI1a d] 0.38
+via1 [tx XLI1a d] [ty XLI1a d]
+stub [tx XLI1a d] [ty XLI1a d] $y
+drop [t XLP2 s] [xy x2 [tx XLP2 s]]
+cross o1 o2 $g(-3) $g(1) $g(-1) $g(3)
+track $B(strb_b) [expr {$bc(-4) - 0.3}] $xsl
+track $B(strb_b) $xsr [expr {$bc(4) + 0.3}]
+cross x1 x2 [tx XLR3 d] [tx XLI1b d] [tx XLI1a d] [tx XLR4 d]
 
 # preamp loads at the bottom, long diodes with drains facing the axis; p1 and p2 come
 # down risers at the two sides of the ring
@@ -524,8 +578,8 @@ foreach {n s} {XPL1 1 XPL2 -1} {
 }
 track $B(p1lo) 30.5 [tx XPL1 d]
 track $B(p1lo) [tx XPL2 d] 43.9
-riser 30.5 $B(p1lo) $B(p1)
-riser 43.9 $B(p1lo) $B(p2)
+riser 30.5 $B(p1lo) [xy p1 30.5]
+riser 43.9 $B(p1lo) [xy p2 43.9]
 
 # out and inn cross between the rings
 riser 28.5 $U(out) $B(out)
@@ -652,13 +706,13 @@ foreach {net layer x y} [list \
         inn metal3 25.0 $U(inn) \
         out metal3 25.0 $U(out) \
         pts metal3 10.0 $ypts \
-        p1 metal3 35.0 $B(p1) \
-        p2 metal3 40.0 $B(p2) \
-        x1 metal3 33.0 $B(x1) \
-        x2 metal3 40.0 $B(x2) \
+        p1 metal3 33.0 [xy p1 33.0] \
+        p2 metal3 41.4 [xy p2 41.4] \
+        x1 metal3 33.0 [xy x1 33.0] \
+        x2 metal3 40.0 [xy x2 40.0] \
         ts metal3 $xb $B(ts) \
-        o1 metal3 34.0 $B(o1) \
-        o2 metal3 40.5 $B(o2) \
+        o1 metal3 34.0 $B(lo) \
+        o2 metal3 40.4 $B(lo) \
         strb_b metal3 30.0 $X(strb_b) \
         r_b metal3 31.5 $X(r_b) \
         s_b metal3 35.0 $X(s_b) \
