@@ -172,14 +172,14 @@ Not run yet on the present circuit.
 ## Area
 
 The comparator is drawn, 49.3 x 32.4 um: 1597 um2 in `signoff run signoff/comparator.toml` on the
-layout of commit 82871de, whose DRC, LVS and extraction passed. The other blocks are not drawn
+layout of commit a6d8e80, whose DRC, LVS and extraction passed. The other blocks are not drawn
 yet; their MIM capacitors alone take about 24,000 um2 (the vr and vcm decoupling in the bias
 block and the dac's 22 pF).
 
 ![comparator layout](comparator_layout.png)
 
-The comparator's layout (doc/layout_png.py, layout of commit 82871de): left, the OTA in its p+
+The comparator's layout (doc/layout_png.py, layout of commit a6d8e80): left, the OTA in its p+
 ring, with the bias row on top, the input pair as a common-centroid quad with poly dummies over its
 nfet mirror, and Caz beside them; right, the preamp and latch in their own ring, mirrored about
-one axis; along the bottom, the drive rows (auto-zero and compare buffers, input gates, strobe
-buffer, output latch).
+one axis, on which the tracks of o1 and o2, x1 and x2, p1 and p2 cross; along the bottom, the
+drive rows (auto-zero and compare buffers, input gates, strobe buffer, output latch).

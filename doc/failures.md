@@ -516,6 +516,67 @@ ff_hot, so it was not kept: the latch needs o1 and o2 drawn alike in each of the
 a dummy load. Open (signoff/pending), with the full row decision_6mv, which has not been rerun on
 this layout at tt and ss_cold.
 
+**The latch's and the preamp's pairs drawn as mirror images.** Cause of the race lost above,
+and of most of comp_alone's 0.344 mV: each of the pairs o1 and o2, x1 and x2, p1 and p2 ran on
+one m3 track each, the two at two heights all along, so each net of a pair had other neighbours
+than its partner. Extracted (layout of commit cab1973), in fF, the couplings that differed most
+between a net and its mirror partner (for o, the partner of r_b is s_b; for p1's gate net out
+it is inn):
+
+| pair | coupling | before | after |
+|---|---|---|---|
+| o1 / o2 | total | 4.55 / 4.07 | 4.73 / 4.77 |
+| | vss | 1.28 / 0.97 | 1.24 / 1.29 |
+| | own p net's lower track (o1-p1, o2-p2) | 0.23 / 0.01 | 0.23 / 0.22 |
+| | own inverter's output (o1-r_b, o2-s_b) | 0.27 / 0.18 | 0.27 / 0.28 |
+| | vdd | 0.49 / 0.64 | 0.49 / 0.57 |
+| | own x net | 0.22 / 0.33 | 0.24 / 0.26 |
+| | strb_b | 1.10 / 1.13 | 1.01 / 0.98 |
+| | ts | 0.09 / 0.03 | 0.09 / 0.03 |
+| x1 / x2 | total | 3.70 / 3.66 | 4.09 / 4.25 |
+| | vdd | 0.87 / 1.03 | 0.94 / 0.94 |
+| | own p net | 0.28 / 0.18 | 0.30 / 0.28 |
+| | vss | 0.36 / 0.26 | 0.38 / 0.31 |
+| | ts | 0.87 / 0.82 | 0.77 / 0.93 |
+| p1 / p2 | total | 7.76 / 7.52 | 8.49 / 7.95 |
+| | vdd | 1.23 / 1.48 | 1.24 / 1.34 |
+| | pts | 0.64 / 0.78 | 0.45 / 0.44 |
+| | ts | 0.17 / 0.07 | 0.13 / 0.13 |
+| | own x net | 0.28 / 0.18 | 0.30 / 0.28 |
+| | vss | 2.86 / 2.68 | 3.45 / 3.14 |
+| | the other input (p1-inn, p2-out) | 0.21 / 0.07 | 0.20 / 0.03 |
+
+Fix (layout of commit a6d8e80): each pair runs on two heights, each net low on one side of the
+latch's axis and high on the other, and the two cross on the axis, one stepping on m3 and the
+other passing over it on m4, so that one net's tracks are the other's mirrored about the axis.
+strb_b's track lies above both o heights, with a gap over the crossing; it is fed by two risers
+0.8 um either side of the axis, which meet on m1 at LT's gate. A vss shield on m3 lies between
+the p tracks and pts's track, and pts's track runs on past PI1b's source, so that it crosses p1's
+two drain drops as it crosses p2's. The five mends above stand. What stays unequal: LT has one
+finger, its drain (ts) on LP1's side and its source (vdd) on LP2's, and its drain's riser runs
+beside LI2a's drain drop (o1-ts and o2-vdd, x2-ts above); and p1 comes up a riser on the ring's
+left side, beside the OTA's ring and the out and inn risers, p2 up one on the right beside the
+vdd riser (p1-vss, p1-inn, p2-vdd). A first drawing that crossed o1 and o2 alone, with strb_b's
+track split between their two heights, decided every case at ff_hot in the nominal and all 30
+samples (least margin 3.03 mV, sample 16), but moved comp_alone at ff_hot to +0.53 mV; it was
+not kept.
+
+Runs on commit a6d8e80 (extracted comparator; `signoff sim`, one run folder each, 2026-12-21):
+comp_alone (`signoff run signoff/comparator.toml`, which also passed DRC, LVS and the planted
+fault) +0.219, +0.156 and +0.156 mV at tt, ss_cold and ff_hot, against +0.344, +0.219 and
++0.344 mV before. The decision bench (step_mv = 6) at ff_hot decides every case in the nominal
+sample and in 29 of the 30 samples (margin_mv, the least held rd_a - rd_b, 2.86 mV in sample 16
+to 5.00 mV in sample 29; sample 12 3.45 mV). Sample 20 gives no value: ngspice's second
+transient operating point, which comes when the co-simulated logic's outputs change after the
+first, stops with "timestep too small" in the sign comparator, the same in a rerun by hand. With
+the new layout the extracted netlist lists its devices in another order, so each sample draws
+other mismatch than before: sample 20 here is not the circuit that sample 20 was.
+At tt and ss_cold the nominal sample decides every case (margin_mv 3.51 and 3.68 mV, against
+3.59 and 3.37 mV before).
+comp_offset at tt (nominal sample) reads -1.375 mV, against -1.625 mV before and -1.375 mV on the
+schematic. Open (signoff/pending): sample 20's operating point at ff_hot, and the 30-sample runs
+at tt and ss_cold.
+
 **The auto-zero loop row on the drawn comparator waits for the bias layout.** The az_loop bench
 feeds the comparator from the bias block, which has no layout, so its row az_phase_margin in the
 comparator's own configuration is judged on a schematic and stays open (signoff/pending), though
