@@ -563,19 +563,21 @@ not kept.
 
 Runs on commit a6d8e80 (extracted comparator; `signoff sim`, one run folder each, 2026-12-21):
 comp_alone (`signoff run signoff/comparator.toml`, which also passed DRC, LVS and the planted
-fault) +0.219, +0.156 and +0.156 mV at tt, ss_cold and ff_hot, against +0.344, +0.219 and
-+0.344 mV before. The decision bench (step_mv = 6) at ff_hot decides every case in the nominal
-sample and in 29 of the 30 samples (margin_mv, the least held rd_a - rd_b, 2.86 mV in sample 16
-to 5.00 mV in sample 29; sample 12 3.45 mV). Sample 20 gives no value: ngspice's second
-transient operating point, which comes when the co-simulated logic's outputs change after the
-first, stops with "timestep too small" in the sign comparator, the same in a rerun by hand. With
-the new layout the extracted netlist lists its devices in another order, so each sample draws
-other mismatch than before: sample 20 here is not the circuit that sample 20 was.
-At tt and ss_cold the nominal sample decides every case (margin_mv 3.51 and 3.68 mV, against
-3.59 and 3.37 mV before).
-comp_offset at tt (nominal sample) reads -1.375 mV, against -1.625 mV before and -1.375 mV on the
-schematic. Open (signoff/pending): sample 20's operating point at ff_hot, and the 30-sample runs
-at tt and ss_cold.
+fault) +0.219, +0.156 and +0.156 mV at tt, ss_cold and ff_hot, against +0.344, +0.219 and +0.344 mV
+before. The decision bench (step_mv = 6) at ff_hot decides every case in the nominal sample and in
+29 of the 30 samples (margin_mv, the least held rd_a - rd_b, 2.86 mV in sample 16 to 5.00 mV in
+sample 29; sample 12 3.45 mV). Sample 20 gives no value: ngspice's second transient operating
+point, which comes when the co-simulated logic's outputs change after the first, stops with
+"timestep too small" in the sign comparator. Node sets that also hold both comparators' clocked
+latches as the strobe's low phase does (o1, o2 low, r_b, s_b high) let sample 20 decide every case
+(margin 3.84 mV), but sample 26 then stopped in the same way, so they were not kept: the second
+operating point itself is what fails, in one sample or another. With the new layout the extracted
+netlist lists its devices in another order, so each sample draws other mismatch than before: sample
+20 here is not the circuit that sample 20 was. At tt and ss_cold the nominal sample decides every
+case (margin_mv 3.51 and 3.68 mV, against 3.59 and 3.37 mV before). comp_offset at tt (nominal
+sample) reads -1.375 mV, against -1.625 mV before and -1.375 mV on the schematic. Open
+(signoff/pending): sample 20's operating point at ff_hot; the 30-sample runs at tt and ss_cold are
+still to come.
 
 **The auto-zero loop row on the drawn comparator waits for the bias layout.** The az_loop bench
 feeds the comparator from the bias block, which has no layout, so its row az_phase_margin in the
