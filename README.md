@@ -25,12 +25,12 @@ on Chip Learning" (Vidal-Verdu, Navas, Rodriguez-Vazquez), section 3, Fig. 3(b).
 
 ## Results
 
-Every circuit figure below is from a CI run on the schematic. Since then the comparator's layout
-(layout/comparator.tcl, built by `make layout`) is extracted into every bench that holds the
-comparator, and has its own configuration (signoff/comparator.toml); the first figures on it are
-in the design failures (doc/failures.md, section Comparator layout). The rows of the
-specification come first, then the project's own rows for the block budgets. Misses and parts
-not built yet are listed in `signoff/pending`, which CI prints.
+Every circuit figure below is from a CI run. The comparator is drawn (layout/comparator.tcl, built
+by `make layout`) and every bench that holds it simulates its layout extracted with capacitance
+(signoff's status then reads "met" or "missed"); the other blocks are schematics, and a row whose
+benches hold no drawn block reads "on the schematic". The rows
+of the specification come first, then the project's own rows for the block budgets. Misses and
+parts not built yet are listed in `signoff/pending`, which CI prints.
 
 <!-- begin results -->
 Figures of CI run of 2026-12-21 on commit 62bc59f, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
