@@ -13,10 +13,11 @@
 * The order keeps every large "before" value on the side of sgn_b, which the logic took
 * from a sign of at least 94 mV; only a 1 mV "before" value may follow a 1 mV sign.
 *
-* The operating point is ngspice's transient one, 10 us from supplies at zero in steps of
+* The operating point is ngspice's transient one, 20 us from supplies at zero in steps of
 * 10 ns, with node sets that start the bias and clear the comparators' output latches; Newton's
 * and source stepping's attempts are skipped. With steps of 100 ns the event-driven logic's
-* second operating point failed in some samples (doc/failures.md).
+* second operating point failed in some samples, and with a 10 us ramp it still failed in one
+* sample at ff_hot on the drawn comparator (doc/failures.md).
 *
 * Figures:
 *   wrong            decisions that differ from the expected one, read from q_dec just
@@ -90,7 +91,7 @@ xlogic vddl 0 clk rst_n start q_dec q_sign code4 code3 code2 code1 code0
 .save v(f) v(t) v(q_dec) v(q_sign) v(sgn_b) v(h7) v(vdd) v(xdut.rd_b) v(xdut.rd_a) v(xdut.vop) v(xdut.vom)
 
 .control
-optran 0 0 0 10n 10u 0
+optran 0 0 0 10n 20u 0
 run
 let eft = v(f) - v(t)
 let dvo = v(xdut.vop) - v(xdut.vom)

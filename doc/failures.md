@@ -361,6 +361,18 @@ which the operating point leaves in either state. Fix: node sets that also clear
 latches (q low, qb high), as the logic's reset expects; the failing samples then solve one
 operating point or two, all successfully.
 
+**Second operating point failed in one ff_hot sample on the drawn comparator.** With the
+comparator as drawn in commit a6d8e80, the decision bench's sample 20 at ff_hot gave no value: the
+second transient operating point, which ngspice solves when the co-simulated logic's outputs change
+after the first, stopped with "timestep too small" in the sign comparator (13 of the other 30 runs
+at ff_hot also needed a second one, and solved it). A dac_bridge that puts undefined logic outputs
+at the reset level in place of mid-rail changed nothing. Bringing the supplies up over 20 us in
+place of 10 us (steps of 10 ns) solved sample 20 with one operating point (every case right,
+margin 3.76 mV); samples 2, 7, 9, 26, 27 and 28, rerun by hand with signoff's ngspice settings,
+decided every case with margins within 0.12 mV of their 10 us runs (2.99 against 3.11 mV for sample
+2, the largest move), three of them through a second operating point that solved. Fix: the 20 us
+ramp in the decision bench; its 93 runs in CI are the wider check.
+
 **The decision core is not ready for microseconds after power-up.** With the supplies ramped
 from zero in 20 ns at the start of the decision bench (tt, sample 1), vcm and vr rise with
 a time constant of about 0.5 us through the reference ladder and its decoupling (vcm 0.29 V at
