@@ -13,16 +13,42 @@ import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from nevtrim.report import read_table, read_values, replace_block, sample_statistics  # noqa: E402
+from nevtrim.report import read_table, read_values, replace_block, sample_logs, sample_statistics  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "benches/mismatch.toml"
 
 
 def rows():
-    """(name, about, unit) of each row that benches/mismatch.toml adds."""
+    """(name, about, unit, figure, corners) of each sampled row that benches/mismatch.toml adds."""
     config = tomllib.loads(CONFIG.read_text())
-    return [(row["name"], row["about"], row.get("unit", "")) for row in config["spec"]]
+    return [(row["name"], row["about"], row.get("unit", ""), row["figure"], row.get("corners", []))
+            for row in config["spec"] if row.get("samples")]
+
+
+def statistics(folder, values, name, figure, corners):
+    """sample_statistics of the row; a row that values.csv gives only as a statistic (sigma) is
+    read from its runs' logs instead, and its samples without a value are counted."""
+    try:
+        return sample_statistics(values, name), {}
+    except ValueError:
+        pass
+    bench, figure_name = figure.split(".", 1)
+    runs = {}
+    for spec in sorted(folder.glob(f"*/spec/{bench}")):
+        for corner, samples in sample_logs(spec, figure_name, corners).items():
+            runs.setdefault(corner, {}).update(samples)
+    if not runs:
+        raise ValueError(f"no sample of {name} in {folder}")
+    stats, missing = {}, {}
+    for corner, samples in runs.items():
+        numbers = [value for value in samples.values() if value is not None]
+        missing[corner] = len(samples) - len(numbers)
+        count = len(numbers)
+        mean = sum(numbers) / count
+        sigma = (sum((x - mean) ** 2 for x in numbers) / (count - 1)) ** 0.5
+        stats[corner] = (count, mean, sigma, min(numbers), max(numbers))
+    return stats, missing
 
 
 def table(folder, run):
@@ -38,14 +64,16 @@ def table(folder, run):
         values += read_values((spec / "values.csv").read_text())
     if not values:
         raise ValueError(f"{folder} holds no run")
-    for name, about, unit in rows():
+    for name, about, unit, figure, corners in rows():
         if about not in verdicts:
-            lines.append(f"| {about} | {unit} | - | 0 | not run | | | | not run |")
+            lines.append(f"| {about.replace('|', chr(92) + '|')} | {unit} | - | 0 | not run | | | | not run |")
             continue
-        stats = sample_statistics(values, name)
+        stats, missing = statistics(folder, values, name, figure, corners)
+        shown = about.replace("|", r"\|")
         for corner in sorted(stats):
             count, mean, sigma, least, greatest = stats[corner]
-            lines.append(f"| {about} | {unit} | {corner} | {count} | {mean:.3g} | {sigma:.3g} | "
+            gone = f" ({missing[corner]} without a value)" if missing.get(corner) else ""
+            lines.append(f"| {shown} | {unit} | {corner} | {count}{gone} | {mean:.3g} | {sigma:.3g} | "
                          f"{least:.3g} | {greatest:.3g} | {verdicts[about]} |")
     return "\n".join(lines)
 

@@ -3,6 +3,7 @@
 import csv
 import io
 import pathlib
+import re
 
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
@@ -147,3 +148,35 @@ def sample_statistics(values, row):
         sigma = (sum((x - mean) ** 2 for x in numbers) / (count - 1)) ** 0.5 if count > 1 else float("nan")
         result[corner] = (count, mean, sigma, min(numbers), max(numbers))
     return result
+
+
+def log_figure(text, name):
+    """The value that a run's log prints for figure `name` ("name = 1.5e-3"), or None if it prints none.
+
+    A figure printed twice, or whose value is not a number, is refused.
+    """
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if not found:
+        return None
+    if len(found) > 1:
+        raise ValueError(f"{name} printed {len(found)} times")
+    return float(found[0])
+
+
+def sample_logs(bench_folder, name, corners):
+    """{corner: {sample: value or None}} of figure `name` over a bench's run folders
+    ("ff_hot_sample_12", "ss_cold_step_mv_3.0_sample_4") at the given corners; folders of other
+    corners, or that name no sample, are left out."""
+    found = {}
+    for run in sorted(pathlib.Path(bench_folder).iterdir()):
+        match = re.match(r"^(.+)_sample_(\d+)$", run.name)
+        if not run.is_dir() or not match:
+            continue
+        corner = max((c for c in corners if match[1] == c or match[1].startswith(c + "_")), key=len, default=None)
+        if corner is None:
+            continue
+        log = run / "run.log"
+        if not log.exists():
+            raise ValueError(f"{run} holds no run.log")
+        found.setdefault(corner, {})[int(match[2])] = log_figure(log.read_text(), name)
+    return found

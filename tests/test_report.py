@@ -3,7 +3,7 @@ import os
 import pytest
 
 from nevtrim.report import (bench_seconds, read_table, read_values, replace_block, run_seconds,
-                            sample_statistics, split_row)
+                            log_figure, sample_logs, sample_statistics, split_row)
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -119,3 +119,26 @@ def test_sample_statistics_refuses_missing_or_repeated_samples():
         sample_statistics(read_values(head + "r,tt sample 1,1,mV,s\nr,tt sample 1,2,mV,s\n"), "r")
     with pytest.raises(ValueError):
         sample_statistics(read_values(head + "r,tt sample x,1,mV,s\n"), "r")
+
+
+def test_log_figure_known_answer_missing_and_garbled():
+    text = "x = 1\noffset_mv = -1.625e+00\napplied_err_uv = 3.8\n"
+    assert log_figure(text, "offset_mv") == -1.625
+    assert log_figure("error: the decision does not change\n", "offset_mv") is None
+    with pytest.raises(ValueError):
+        log_figure("offset_mv = 1\noffset_mv = 2\n", "offset_mv")
+    with pytest.raises(ValueError):
+        log_figure("offset_mv = abc\n", "offset_mv")
+
+
+def test_sample_logs_by_corner_and_sample(tmp_path):
+    for name, text in (("ff_hot_sample_12", "offset_mv = -7.875\n"), ("ff_hot_sample_2", "offset_mv = 0.5\n"),
+                       ("ss_cold_step_mv_3.0_sample_1", "no figure\n"), ("tt", "offset_mv = 9\n")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "run.log").write_text(text)
+    found = sample_logs(tmp_path, "offset_mv", ["ss_cold", "ff_hot", "tt"])
+    assert found == {"ff_hot": {12: -7.875, 2: 0.5}, "ss_cold": {1: None}}
+    assert sample_logs(tmp_path, "offset_mv", ["ff_hot"]) == {"ff_hot": {12: -7.875, 2: 0.5}}
+    (tmp_path / "tt_sample_3").mkdir()
+    with pytest.raises(ValueError):
+        sample_logs(tmp_path, "offset_mv", ["tt"])

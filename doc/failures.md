@@ -601,6 +601,19 @@ the comparator in it is the extracted one: 90.0, 85.9 and 92.4 deg at tt, ss_col
 
 ## Decision threshold: read path and comparator
 
+**comp_offset spreads 2.6 mV at ff_hot (open).** Over 30 samples on the extracted comparator
+(comp_offset bench, commit 23c0cf2, `make mismatch`'s comp_offset group) the residual offset at
+the channel input reads sigma 2.64 mV at ff_hot (samples from -7.88 to +3.62 mV, six beyond
++-3 mV) against 0.73 mV at ss_cold; every run's own check of the applied input held (largest
+applied_err_uv a few uV; vr_step_mv 0.002 mV in sample 12). Yet the decision bench at ff_hot, on
+the same layout and drivers, decided every 6 mV case in the nominal and 29 of 30 samples, which a
+threshold of -7.9 mV would not allow in its "better" cases. Not explained yet: the same sample
+number need not be the same mismatch circuit in the two benches (their decks hold different
+instances before the comparator), so the two sets of 30 are two draws, and comp_offset's
+successive approximation assumes a decision that depends only on the present input, which a
+latch or read node with memory of the frame before would break at ff_hot. Open, in
+signoff/pending.
+
 **Read nodes above vr with nothing held.** With F = T the read nodes sit above vr once read, by
 5.0 (rd_b) and 6.4 mV (rd_a) at tt, 2.1 and 3.3 mV at ss_cold and 10.2 and 11.0 mV at ff_hot
 (read_offset bench, nominal sample, extracted comparator, commit 937ef4b), while Cb's plates
