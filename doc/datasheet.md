@@ -189,7 +189,7 @@ Written by doc/mismatch.py from the mismatch runs of 2026-12-21 (difference stag
 In these runs the comparator was extracted (it is absent from the schematics that signoff's summary
 of each run lists); its verdicts read "on the schematic" because the rows named no cell then
 (benches/mismatch.toml names it now). The rectifier's and the decision's 30-sample runs were not
-made on the present circuit: a rectifier run takes about 2.5 minutes and a decision run about
+made on the present circuit: a rectifier run took about 3 minutes and a decision run about
 3 minutes with eight at a time, and they did not fit beside the CI run of the same day. comp_offset's
 spread at ff_hot (sigma 2.64 mV, samples from -7.88 to +3.62 mV) is three and a half times that at
 ss_cold and is not understood: the decision bench at ff_hot decided every 6 mV case of 29 samples
