@@ -129,5 +129,8 @@ CPU time of each bench in CI run of 2026-12-21 on commit 62bc59f: the wall time 
 
 The tables above are written by `doc/results.py` from the output folder of a CI run. The
 project's budgets are 90 s for one decision run and 5 minutes for one search run on one core, and
-240 core-minutes for the whole of CI; the decision runs and CI are over theirs, which stands in
-signoff/pending with the three attempts recorded in doc/failures.md.
+240 core-minutes for the whole of CI. On this machine a single-threaded ngspice run takes about
+twice as long when all eight cores are busy as when it runs alone (a decision run at tt on commit
+cab1973: 75 s alone, 123 to 130 s with four at once beside other work), and CI runs
+eight at a time, so its core-minutes count that slowdown too. Whether CI is within its budget
+stands in signoff/pending (decision_bench_cpu), with the attempts recorded in the design failures.
