@@ -371,7 +371,10 @@ place of 10 us (steps of 10 ns) solved sample 20 with one operating point (every
 margin 3.76 mV); samples 2, 7, 9, 26, 27 and 28, rerun by hand with signoff's ngspice settings,
 decided every case with margins within 0.12 mV of their 10 us runs (2.99 against 3.11 mV for sample
 2, the largest move), three of them through a second operating point that solved. Fix: the 20 us
-ramp in the decision bench; its 93 runs in CI are the wider check.
+ramp in the decision bench. All 93 decision runs of the configuration (signoff sim, commit
+81d0959, 2026-12-21) then solved their operating points, 21 of them through a second one, and
+decided every case: least margin 3.15 mV at tt, 3.29 mV at ss_cold and 2.93 mV at ff_hot over 30
+samples each.
 
 **The decision core is not ready for microseconds after power-up.** With the supplies ramped
 from zero in 20 ns at the start of the decision bench (tt, sample 1), vcm and vr rise with
