@@ -26,29 +26,30 @@ on Chip Learning" (Vidal-Verdu, Navas, Rodriguez-Vazquez), section 3, Fig. 3(b).
 ## Results
 
 Every circuit figure below is from a CI run. The comparator is drawn (layout/comparator.tcl, built
-by `make layout`) and every bench that holds it simulates its layout extracted with capacitance
-(signoff's status then reads "met" or "missed"); the other blocks are schematics, and a row whose
-benches hold no drawn block reads "on the schematic". The rows
+by `make layout`) and every bench that holds it simulates its layout extracted with capacitance;
+the other blocks are schematics. signoff's status reads "on the schematic" wherever a bench holds
+a block that is not drawn, as every bench of the whole circuit does, comparator included; the
+comparator's own configuration, whose benches hold only the drawn comparator, reads "met". The rows
 of the specification come first, then the project's own rows for the block budgets. Misses and
 parts not built yet are listed in `signoff/pending`, which CI prints.
 
 <!-- begin results -->
-Figures of CI run of 2026-12-21 on commit 62bc59f, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
+Figures of CI run of 2026-12-21 on commit 900133e, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
 | Wrong decisions for changes in \|F-T\| of at least 6 mV at the channel input, in each of 30 mismatch samples at every corner (extracted comparator) | at most 0 | 0 |  | tt step_mv=6 sample 1 | met on the schematic |
 | Wrong decisions for changes in \|F-T\| of 3 mV at the channel input, every corner (extracted comparator) | at most 0 | 0 |  | tt step_mv=3 | met on the schematic (stretch) |
-| Rectifier symmetry \|\|+v\| - \|-v\|\| for F-T = +-v, v from 10 to 250 mV, referred to the channel input (schematic) | at most 2 | 0.67106 | mV | ss_cold | met on the schematic |
-| Phase margin of the comparator's auto-zero follower loop (extracted) | at least 55 | 87.366 | deg | ss_cold | met on the schematic |
+| Rectifier symmetry \|\|+v\| - \|-v\|\| for F-T = +-v, v from 10 to 250 mV, referred to the channel input (schematic) | at most 2 | 0.90932 | mV | ss_cold | met on the schematic |
+| Phase margin of the comparator's auto-zero follower loop (extracted) | at least 55 | 85.919 | deg | ss_cold | met on the schematic |
 | Bias generator start-up: from the supply at 90% to the bias current at half its typical value, for supply ramps of 0.1 and 100 us | at most 5 | 0.16789 | us | ss_cold ramp_us=0.1 | met on the schematic |
-| Residual comparator offset sigma after auto-zero, 30 mismatch samples (extracted) | at most 1 | 0.66225 | mV | tt, sigma of 30 samples | met on the schematic (stretch) |
+| Residual comparator offset sigma after auto-zero, 30 mismatch samples (extracted) | at most 1 | 0.90592 | mV | tt, sigma of 30 samples | met on the schematic (stretch) |
 | Final code within 1 LSB of the code that minimises \|F-T\|, +37 mV sensor offset, typical corner | at most 1 | 0 |  | tt offset_mv=37 | met on the schematic |
 | Final code within 1 LSB of the code that minimises \|F-T\|, sensor offsets -100, +37, +100 mV | at most 1 | 1 |  | tt offset_mv=-100 | met on the schematic |
 | Decisions taken until the search ends, sensor offsets -100, +37, +100 mV | at most 24 | 16 |  | ss_cold offset_mv=-100 | met on the schematic |
-| Average supply current during calibration, from the transient, typical corner | at most 200 | 143.47 | uA | tt offset_mv=37 | met on the schematic |
-| Lowest input of either comparator at its auto-zero end and at its strobe, over the calibration | at least 0.45 | 0.47066 | V | ss_cold offset_mv=100 | met on the schematic |
-| Highest input of either comparator at its auto-zero end and at its strobe, over the calibration | at most 0.75 | 0.71607 | V | ff_hot offset_mv=100 | met on the schematic |
+| Average supply current during calibration, from the transient, typical corner | at most 200 | 143.61 | uA | tt offset_mv=37 | met on the schematic |
+| Lowest input of either comparator at its auto-zero end and at its strobe, over the calibration | at least 0.45 | 0.46695 | V | ss_cold offset_mv=100 | met on the schematic |
+| Highest input of either comparator at its auto-zero end and at its strobe, over the calibration | at most 0.75 | 0.71587 | V | ff_hot offset_mv=100 | met on the schematic |
 | Model start-ups that end within 1 LSB of the code that minimises \|F-T\|, of 1000 with offsets uniform over +-120 mV; parameters from block runs at the same corner | at least 99 |  | % |  | not measured |
 | Model decision threshold against the transistors', worst absolute difference near the null and near 100 mV | at most 1 |  | mV |  | not measured |
 | Failures of the self-checking search bench around the model | at most 0 |  |  |  | not measured |
@@ -58,11 +59,11 @@ Figures of CI run of 2026-12-21 on commit 62bc59f, from `signoff run signoff/nev
 | Violations left by the detailed router | at most 0 |  |  |  | not measured |
 | Decision cases near +-100 mV whose sgn_b, while Cb tracks, is not the sign of the "before" F - T | at most 0 | 0 |  | tt step_mv=3 | met on the schematic |
 | Spans where two switch drives that share a node are both on, drives from kit flip-flops | at most 0 | 0 |  | tt | met on the schematic |
-| Time a switch drive is on outside its half-phases (a fall may lag by 2 ns) | at most 0 | 0.0385 | ns | ss_cold | missed on the schematic |
+| Time a switch drive is on outside its half-phases (a fall may lag by 2 ns) | at most 0 | 0 | ns | tt | met on the schematic |
 | Difference stage gain error \|G - 1\| over +-130 mV (block budget) | at most 10 | 5.43 | % | ff_hot | met on the schematic |
-| Least margin from triode of any stacked device of the difference stage, inputs at VDD/2 +- 70 mV (block budget) | at least 50 | 54.844 | mV | ff_hot | met on the schematic |
+| Least margin from triode of any stacked device of the difference stage, inputs at VDD/2 +- 70 mV (block budget) | at least 50 | 54.847 | mV | ff_hot | met on the schematic |
 | Least margin from triode of any stacked device of the difference stage, T at VDD/2 and F at VDD/2 +- 250 mV through the rectifier's swap (block budget) | at least 50 | 53.72 | mV | ss_cold | met on the schematic |
-| Difference stage output common mode against VDD/3 (block budget) | at most 20 | 2.5191 | mV | ss_cold | met on the schematic |
+| Difference stage output common mode against VDD/3 (block budget) | at most 20 | 2.501 | mV | ss_cold | met on the schematic |
 | Trim dac integral non-linearity (block budget) | at most 0.5 | 0.083087 | LSB | ff_hot | met on the schematic |
 | Trim dac settling to 0.1 LSB after a one-code step into 0.2 pF (block budget) | at most 50 | 37.6 | ns | ss_cold | met on the schematic |
 <!-- end results -->
@@ -71,7 +72,12 @@ The drawn comparator on its own (signoff/comparator.toml: DRC, LVS and extractio
 the auto-zero loop's phase margin, its own residual offset, and the planted layout fault):
 
 <!-- begin comparator -->
-Not yet written from a CI run.
+Figures of CI run of 2026-12-21 on commit 900133e, from `signoff run signoff/comparator.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
+
+| row | limit | worst | unit | where | status |
+|---|---|---|---|---|---|
+| Phase margin of the comparator's auto-zero follower loop (extracted) | at least 55 | 85.048 | deg | ss_cold | met |
+| Comparator threshold after auto-zero with ideal drives, nominal sample, inputs at vr + 11 mV (block budget for the systematic residual offset) | at least -0.3, at most 0.3 | 0.21875 | mV | tt | met |
 <!-- end comparator -->
 
 ## Use
@@ -112,18 +118,20 @@ ten at the three corners (about an hour on one core); its record is in doc/failu
 ## CPU time
 
 <!-- begin cpu -->
-CPU time of each bench in CI run of 2026-12-21 on commit 62bc59f: the wall time of each single-threaded ngspice run, summed over the bench's runs. The whole `.ci/run` took 65.9 minutes and 418 core-minutes (user and system time of all its processes).
+CPU time of each bench in CI run of 2026-12-21 on commit 900133e: the wall time of each single-threaded ngspice run, summed over the bench's runs. The whole `.ci/run` took 32.6 minutes and 245 core-minutes (user and system time of all its processes).
 
 | bench | runs | core-minutes | mean run (s) | longest run (s) |
 |---|---|---|---|---|
-| decision | 93 | 299.4 | 193 | 238 |
-| comp_offset | 30 | 54.5 | 109 | 130 |
-| search | 9 | 33.7 | 224 | 281 |
-| phases | 3 | 21.7 | 434 | 1006 |
-| rectifier | 3 | 8.8 | 176 | 186 |
-| dac | 3 | 2.2 | 44 | 48 |
-| diffstage | 3 | 0.4 | 8 | 12 |
-| az_loop | 3 | 0.1 | 2 | 3 |
+| decision | 93 | 174.3 | 112 | 146 |
+| comp_offset | 30 | 26.5 | 53 | 76 |
+| search | 9 | 23.6 | 158 | 234 |
+| rectifier | 3 | 9.3 | 186 | 208 |
+| phases | 3 | 6.3 | 126 | 128 |
+| dac | 3 | 1.8 | 36 | 40 |
+| comp_alone (comparator alone) | 3 | 1.2 | 23 | 28 |
+| az_loop (comparator alone) | 3 | 0.4 | 7 | 9 |
+| diffstage | 3 | 0.3 | 6 | 8 |
+| az_loop | 3 | 0.2 | 3 | 3 |
 | startup | 6 | 0.1 | 1 | 2 |
 <!-- end cpu -->
 

@@ -426,8 +426,12 @@ the drivers of commit 55e3682 and the old settings, 10 s with the drivers of com
 new settings, and 8 s with those drivers and the old settings: the slow operating point came from
 the old drivers more than from the settings. With the drivers of commit 55e3682 and the new settings
 a whole run at ss_cold took 134 s and gave 0.0304 ns for phases_outside and a least gap of 0.143 ns
-(CI: 0.0385 and 0.14 ns); with those of commit 40e0ad2, 91 to 103 s a corner. CI has not been rerun
-since; the budget stays open until it is (signoff/pending).
+(CI: 0.0385 and 0.14 ns); with those of commit 40e0ad2, 91 to 103 s a corner. In the CI run of 2026-12-21 on commit 900133e, with
+the comparator extracted into every bench, a decision run took 112 s on average with eight at a
+time (174 core-minutes for 93 runs) and the whole of CI 245 core-minutes in 32.6 minutes: 5 over
+the budget, which stays open (signoff/pending). That run's decision bench already took its
+operating point over 20 us in place of 10 us ("Second operating point failed in one ff_hot
+sample"); what that costs was not measured.
 
 **Crossing cases decided with a turned 1 mV sign at ss_cold.** In the nominal sample at ss_cold
 the two crossing cases whose "before" value is 1 mV held rd_a - rd_b of 7.2 and 7.7 mV, against
@@ -658,49 +662,54 @@ that resolution.
 **comp_offset and the decision bench on the same samples.** The decision bench's held differences
 give the read path's part of the threshold, sample by sample, and comp_offset gives the whole of
 it, which adds the decision comparator's own residual offset; both hold at the converged
-settings. Over the 30 samples at tt the two agree on the mean within 0.21 mV (-0.79 and
--1.00 mV), so the systematic part is the read path's. The comparator's own part spreads with a
-sigma of 0.59 mV, more than the read path's 0.36 mV: most of comp_offset's sample-to-sample
-spread is the comparator's residual offset after auto-zero, not the read path.
+settings. On the schematic comparator (CI run on commit 62bc59f) the two agreed on the mean over
+the 30 samples at tt within 0.21 mV (-0.79 and -1.00 mV). On the extracted comparator with the
+lean phase drivers (the table below, CI run on commit 900133e) the read path's part is -1.82 mV
+(sigma 0.31 mV) and the whole -1.18 mV (sigma 0.91 mV): the comparator adds +0.64 mV on the mean,
+against +0.22 mV for the comparator alone with ideal drives at tt (comp_alone, same run), and
+spreads with a sigma of 0.88 mV, most of comp_offset's sample-to-sample spread. The read path's
+part grew from -0.79 to -1.82 mV: its lean toward "worse" comes mostly from the read switches' charge (above,
+"Read nodes above vr with nothing held"), 1.20 mV at tt on the present circuit against 0.86 mV on
+the schematic of commit 55e3682.
 
 <!-- begin threshold -->
-Written by doc/threshold.py from the CI run of 2026-12-21 on commit 62bc59f, tt, 30 mismatch samples. Read path: theta from the decision bench's held differences in the cases near +-100 mV (6 mV steps). Whole: comp_offset's threshold (0.125 mV resolution), which adds the decision comparator's own residual offset.
+Written by doc/threshold.py from the CI run of 2026-12-21 on commit 900133e, tt, 30 mismatch samples. Read path: theta from the decision bench's held differences in the cases near +-100 mV (6 mV steps). Whole: comp_offset's threshold (0.125 mV resolution), which adds the decision comparator's own residual offset.
 
 | | read path (mV) | whole (mV) | whole - read path (mV) |
 |---|---|---|---|
-| mean | -0.79 | -1.00 | -0.21 |
-| sigma | +0.36 | +0.66 | +0.59 |
+| mean | -1.82 | -1.18 | +0.64 |
+| sigma | +0.31 | +0.91 | +0.88 |
 
 | sample | read path (mV) | whole (mV) | difference (mV) |
 |---|---|---|---|
-| 1 | -0.89 | -1.125 | -0.24 |
-| 2 | -1.07 | -0.875 | +0.20 |
-| 3 | -0.82 | -1.375 | -0.55 |
-| 4 | -0.60 | -1.375 | -0.78 |
-| 5 | -0.26 | -0.125 | +0.13 |
-| 6 | -0.97 | -1.625 | -0.65 |
-| 7 | -0.92 | -1.375 | -0.45 |
-| 8 | -1.09 | -2.125 | -1.03 |
-| 9 | -1.26 | -1.875 | -0.62 |
-| 10 | -0.88 | -0.375 | +0.50 |
-| 11 | -1.21 | -0.375 | +0.84 |
-| 12 | -1.06 | -0.625 | +0.44 |
-| 13 | -0.04 | -0.125 | -0.08 |
-| 14 | -0.32 | -0.875 | -0.55 |
-| 15 | -0.15 | -0.375 | -0.23 |
-| 16 | -1.32 | +0.125 | +1.45 |
-| 17 | -0.34 | -0.875 | -0.53 |
-| 18 | -0.71 | -1.125 | -0.42 |
-| 19 | -0.97 | -0.625 | +0.35 |
-| 20 | -0.59 | -0.875 | -0.28 |
-| 21 | -1.20 | -2.125 | -0.92 |
-| 22 | -0.91 | -1.625 | -0.71 |
-| 23 | -0.50 | -0.625 | -0.12 |
-| 24 | -1.33 | -2.125 | -0.79 |
-| 25 | -0.57 | -0.125 | +0.44 |
-| 26 | -0.76 | -1.625 | -0.86 |
-| 27 | -0.82 | -0.375 | +0.44 |
-| 28 | -0.97 | -1.875 | -0.91 |
-| 29 | -0.30 | -0.625 | -0.32 |
-| 30 | -0.90 | -0.875 | +0.03 |
+| 1 | -1.66 | -0.375 | +1.28 |
+| 2 | -2.27 | -1.375 | +0.89 |
+| 3 | -1.83 | -1.375 | +0.45 |
+| 4 | -1.79 | -2.375 | -0.58 |
+| 5 | -1.21 | -2.125 | -0.92 |
+| 6 | -1.84 | -1.625 | +0.21 |
+| 7 | -1.95 | -1.125 | +0.83 |
+| 8 | -2.23 | -1.875 | +0.35 |
+| 9 | -1.76 | -0.375 | +1.39 |
+| 10 | -2.07 | -0.875 | +1.19 |
+| 11 | -2.09 | -0.875 | +1.22 |
+| 12 | -2.05 | -3.125 | -1.07 |
+| 13 | -1.40 | -2.125 | -0.72 |
+| 14 | -1.75 | +0.125 | +1.87 |
+| 15 | -1.32 | -0.625 | +0.69 |
+| 16 | -2.24 | -3.125 | -0.89 |
+| 17 | -1.29 | -0.375 | +0.92 |
+| 18 | -1.97 | -0.625 | +1.34 |
+| 19 | -1.98 | -0.875 | +1.11 |
+| 20 | -1.93 | -1.375 | +0.56 |
+| 21 | -2.11 | -1.375 | +0.73 |
+| 22 | -1.74 | +0.125 | +1.86 |
+| 23 | -1.77 | -1.125 | +0.64 |
+| 24 | -2.13 | -0.375 | +1.76 |
+| 25 | -1.14 | -0.625 | +0.51 |
+| 26 | -1.89 | -1.125 | +0.76 |
+| 27 | -1.78 | -2.875 | -1.09 |
+| 28 | -1.97 | -0.625 | +1.34 |
+| 29 | -1.41 | +0.125 | +1.54 |
+| 30 | -1.99 | -0.875 | +1.11 |
 <!-- end threshold -->
