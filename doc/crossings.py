@@ -53,7 +53,8 @@ def table(folder, run):
             if about not in verdict:
                 raise ValueError(f"{spec / 'table.md'} has no verdict on {row}")
             verdicts[row] = verdict[about]
-    lines = [f"Written by doc/crossings.py from the {run} (`make crossings`; schematic). Each cell holds "
+    lines = [f"Written by doc/crossings.py from the {run} (`make crossings`; the comparator extracted, "
+             "the other blocks schematics). Each cell holds "
              "every value printed at that crossing; the last column is signoff's verdict over the "
              "crossings.", "",
              "| row | unit | " + " | ".join(CROSSINGS) + " | verdict |",

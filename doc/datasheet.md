@@ -129,33 +129,38 @@ supply, and passives against transistors (slow at -40 C with resistors and capac
 125 C with them high).
 
 <!-- begin crossings -->
-Written by doc/crossings.py from the crossings run of 2026-12-21 on commit 30bc34e (`make crossings`; schematic). Each cell holds every value printed at that crossing; the last column is signoff's verdict over the crossings.
+Written by doc/crossings.py from the crossings run of 2026-12-21 on commit 7e93245 (`make crossings`; the comparator extracted, the other blocks schematics). Each cell holds every value printed at that crossing; the last column is signoff's verdict over the crossings.
 
 | row | unit | ss_hot | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high | verdict |
 |---|---|---|---|---|---|---|---|
 | decision_6mv |  | 0 (step_mv=6 sample 1), 0 (step_mv=6 sample 2) | 0 (step_mv=6 sample 1), 0 (step_mv=6 sample 2) | 0 (step_mv=6 sample 1), 0 (step_mv=6 sample 2) | 0 (step_mv=6 sample 1), 0 (step_mv=6 sample 2) | 0 (step_mv=6 sample 1), 0 (step_mv=6 sample 2) | met on the schematic |
 | decision_3mv |  | 0 (step_mv=3) | 0 (step_mv=3) | 0 (step_mv=3) | 0 (step_mv=3) | 0 (step_mv=3) | met on the schematic (stretch) |
-| rectifier_symmetry | mV | 0.5989 | 0.1407 | 1.099 | 0.4374 | 0.1233 | met on the schematic |
-| az_phase_margin | deg | 89.76 | 91.65 | 90 | 85.96 | 92.51 | met on the schematic |
+| rectifier_symmetry | mV | 0.3651 | 0.09503 | 1.325 | 0.3093 | 0.3461 | met on the schematic |
+| az_phase_margin | deg | 89.68 | 91.95 | 89.87 | 84.26 | 92.98 | met on the schematic |
 | bias_startup | us | 0.1542 (ramp_us=0.1), 0 (ramp_us=100) | 0.116 (ramp_us=0.1), 0 (ramp_us=100) | 0.0586 (ramp_us=0.1), 0 (ramp_us=100) | 0.1683 (ramp_us=0.1), 0 (ramp_us=100) | 0.0649 (ramp_us=0.1), 0 (ramp_us=100) | met on the schematic |
+| comparator_offset_sigma | mV | 1.237 (sigma of 2 samples) | 6.894 (sigma of 2 samples) | 0.7071 (sigma of 2 samples) | 0.7071 (sigma of 2 samples) | 1.591 (sigma of 2 samples) | missed on the schematic (stretch) |
 | decision_sign_order |  | 0 (step_mv=3) | 0 (step_mv=3) | 0 (step_mv=3) | 0 (step_mv=3) | 0 (step_mv=3) | met on the schematic |
-| stage_gain | % | 3.62 | 3.846 | 5.366 | 1.706 | 5.866 | met on the schematic |
-| stage_headroom | mV | 46.47 | 53.98 | 73.09 | 54.41 | 62.71 | missed on the schematic |
-| stage_headroom_250 | mV | 43.94 | 52.56 | 71.05 | 40.78 | 62.83 | missed on the schematic |
-| stage_common_mode | mV | 1.785 | 2.061 | 0.07942 | 3.555 | 1.377 | met on the schematic |
-| dac_inl | LSB | 0.1608 | 0.08516 | 29.12 | 0.1196 | 0.1587 | missed on the schematic |
-| dac_settling | ns | 27.8 | 22 | 400 | 35.6 | 21.6 | missed on the schematic |
+| stage_gain | % | 3.62 | 3.754 | 5.405 | 1.696 | 5.866 | met on the schematic |
+| stage_headroom | mV | 46.47 | 53.99 | 73.1 | 54.41 | 62.71 | missed on the schematic |
+| stage_headroom_250 | mV | 43.94 | 52.56 | 71.04 | 40.78 | 62.83 | missed on the schematic |
+| stage_common_mode | mV | 1.785 | 2.055 | 0.04126 | 3.555 | 1.377 | met on the schematic |
+| dac_inl | LSB | 0.1608 | 0.08516 | 0.1188 | 0.1196 | 0.1587 | met on the schematic |
+| dac_settling | ns | 27.8 | 22 | 15.4 | 35.6 | 21.6 | met on the schematic |
 | search_tt |  | not run | 0 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
 | search_all |  | not run | 0 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
 | search_decisions |  | not run | 7 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
-| supply_current | uA | not run | 191.1 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
-| comparator_cm_low | V | not run | 0.4612 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
-| comparator_cm_high | V | not run | 0.5597 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
+| supply_current | uA | not run | 189.7 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
+| comparator_cm_low | V | not run | 0.4565 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
+| comparator_cm_high | V | not run | 0.5595 (offset_mv=37.0) | not run | not run | not run | met on the schematic |
 <!-- end crossings -->
 
-The dac's 29.12 LSB and 400 ns at ff_cold_high in that table came from the bench, not the
-circuit: its static sweep took a false operating point for four codes (Design failures, Bias and dac:
-"DAC read 29 LSB"). With the bench mended and the circuit unchanged, the dac bench reads at the nominal
+The comparator's inputs come nearest their 0.45 V floor at ff, 125 C, 1.62 V: 0.4565 V in the
+calibration above. comp_offset's two samples at ff, 125 C, 1.62 V lie 9.7 mV apart (sigma of two,
+6.89 mV), where the decisions at that crossing are right: the same unexplained spread as at ff_hot
+(Mismatch, below). In the crossings run on commit 30bc34e the dac read 29.12 LSB and 400 ns at
+ff_cold_high; that came from the bench, not the circuit: its static sweep took a false operating
+point for four codes (Design failures, Bias and dac: "DAC read 29 LSB"). With the bench mended and
+the circuit unchanged, the dac bench reads at the nominal
 sample (commit fe31240):
 
 | corner | inl_lsb | settle_ns | idd_ua |
