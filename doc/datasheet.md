@@ -183,11 +183,12 @@ samples of the rectifier's symmetry, the difference stage's output common mode a
 comparator's residual offset at ss_cold and ff_hot, and of the decision at 3 mV at every corner.
 
 <!-- begin mismatch -->
-Written by doc/mismatch.py from the mismatch runs of 2026-12-21 (difference stage on commit 90d380f; comp_offset and read_offset on commit 23c0cf2, extracted comparator) (`make mismatch`). Per corner: samples, mean, sigma (n - 1), least and greatest of the per-sample values; the last column is signoff's verdict on the row.
+Written by doc/mismatch.py from the mismatch runs of 2026-12-21 (difference stage on commit 90d380f; comp_offset and read_offset on commit 23c0cf2 and rectifier on commit 43587f8, extracted comparator) (`make mismatch`). Per corner: samples, mean, sigma (n - 1), least and greatest of the per-sample values; the last column is signoff's verdict on the row.
 
 | row | unit | corner | samples | mean | sigma | least | greatest | verdict |
 |---|---|---|---|---|---|---|---|---|
-| Rectifier symmetry \|\|+v\| - \|-v\|\| for F-T = +-v, v from 10 to 250 mV, in each of 30 mismatch samples | mV | - | 0 | not run | | | | not run |
+| Rectifier symmetry \|\|+v\| - \|-v\|\| for F-T = +-v, v from 10 to 250 mV, in each of 30 mismatch samples | mV | ff_hot | 30 | 0.285 | 0.132 | 0.0684 | 0.51 | missed on the schematic |
+| Rectifier symmetry \|\|+v\| - \|-v\|\| for F-T = +-v, v from 10 to 250 mV, in each of 30 mismatch samples | mV | ss_cold | 30 | 0.904 | 0.488 | 0.328 | 2.13 | missed on the schematic |
 | Difference stage output common mode against VDD/3, in each of 30 mismatch samples (block budget) | mV | ff_hot | 30 | 6.91 | 4.46 | 1.85 | 17.8 | met on the schematic |
 | Difference stage output common mode against VDD/3, in each of 30 mismatch samples (block budget) | mV | ss_cold | 30 | 6.11 | 4.68 | 0.112 | 15.3 | met on the schematic |
 | Residual comparator offset sigma after auto-zero, 30 mismatch samples | mV | ff_hot | 30 | -0.3 | 2.64 | -7.88 | 3.62 | missed on the schematic |
@@ -198,9 +199,10 @@ Written by doc/mismatch.py from the mismatch runs of 2026-12-21 (difference stag
 
 In these runs the comparator was extracted (it is absent from the schematics that signoff's summary
 of each run lists); its verdicts read "on the schematic" because the rows named no cell then
-(benches/mismatch.toml names it now). The rectifier's and the decision's 30-sample runs were not
-made on the present circuit: a rectifier run took about 3 minutes and a decision run about
-3 minutes with eight at a time, and they did not fit beside the CI run of the same day. comp_offset's
+(benches/mismatch.toml names it now). The rectifier's symmetry exceeds 2 mV in one of its 60
+samples (2.13 mV, ss_cold sample 24). The decision's 30-sample runs at 3 mV were not made on the
+present circuit: a decision run takes about 2 minutes with eight at a time, and they did not fit
+beside the CI run of the same day. comp_offset's
 spread at ff_hot (sigma 2.64 mV, samples from -7.88 to +3.62 mV) is three and a half times that at
 ss_cold and is not understood: the decision bench at ff_hot decided every 6 mV case of 29 samples
 on the same comparator (Design failures, "comp_offset spreads 2.6 mV at ff_hot").
