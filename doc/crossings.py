@@ -12,7 +12,7 @@ import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from nevtrim.report import read_table, read_values, replace_block  # noqa: E402
+from nevtrim.report import read_table, read_values, write_block  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CROSSINGS = ["ss_hot", "ff_hot_low", "ff_cold_high", "ss_cold_passives_low", "ff_hot_passives_high"]
@@ -67,8 +67,7 @@ def table(folder, run):
 
 def main():
     folder, run = pathlib.Path(sys.argv[1]), sys.argv[2]
-    sheet = ROOT / "doc/datasheet.md"
-    sheet.write_text(replace_block(sheet.read_text(), "crossings", table(folder, run)))
+    write_block(ROOT / "doc/datasheet.md", "crossings", table(folder, run))
 
 
 if __name__ == "__main__":

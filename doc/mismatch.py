@@ -13,7 +13,7 @@ import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from nevtrim.report import read_table, read_values, replace_block, sample_logs, sample_statistics  # noqa: E402
+from nevtrim.report import read_table, read_values, write_block, sample_logs, sample_statistics  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "benches/mismatch.toml"
@@ -80,8 +80,7 @@ def table(folder, run):
 
 def main():
     folder, run = pathlib.Path(sys.argv[1]), sys.argv[2]
-    sheet = ROOT / "doc/datasheet.md"
-    sheet.write_text(replace_block(sheet.read_text(), "mismatch", table(folder, run)))
+    write_block(ROOT / "doc/datasheet.md", "mismatch", table(folder, run))
 
 
 if __name__ == "__main__":

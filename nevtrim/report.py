@@ -180,3 +180,9 @@ def sample_logs(bench_folder, name, corners):
             raise ValueError(f"{run} holds no run.log")
         found.setdefault(corner, {})[int(match[2])] = log_figure(log.read_text(), name)
     return found
+
+
+def write_block(path, name, body):
+    """Replace block `name` of the document at `path` with `body` (replace_block), in place."""
+    path = pathlib.Path(path)
+    path.write_text(replace_block(path.read_text(), name, body))

@@ -3,7 +3,7 @@ import os
 import pytest
 
 from nevtrim.report import (bench_seconds, read_table, read_values, replace_block, run_seconds,
-                            log_figure, sample_logs, sample_statistics, split_row)
+                            log_figure, sample_logs, sample_statistics, split_row, write_block)
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -142,3 +142,12 @@ def test_sample_logs_by_corner_and_sample(tmp_path):
     (tmp_path / "tt_sample_3").mkdir()
     with pytest.raises(ValueError):
         sample_logs(tmp_path, "offset_mv", ["tt"])
+
+
+def test_write_block_in_place(tmp_path):
+    sheet = tmp_path / "sheet.md"
+    sheet.write_text("a\n<!-- begin t -->\nold\n<!-- end t -->\nb\n")
+    write_block(sheet, "t", "new")
+    assert sheet.read_text() == "a\n<!-- begin t -->\nnew\n<!-- end t -->\nb\n"
+    with pytest.raises(ValueError):
+        write_block(sheet, "u", "new")
