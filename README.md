@@ -135,7 +135,9 @@ CPU time of each bench in CI run of 2026-12-21 on commit 900133e: the wall time 
 | startup | 6 | 0.1 | 1 | 2 |
 <!-- end cpu -->
 
-The tables above are written by `doc/results.py` from the output folder of a CI run. The
+The tables above are written by `doc/results.py` from the output folder of a CI run. That run,
+`bash .ci/run` on a fresh clone of commit 900133e with an empty HOME, printed real 32m38s and user
+243m42s (sys 1m27s) from `time`. The
 project's budgets are 90 s for one decision run and 5 minutes for one search run on one core, and
 240 core-minutes for the whole of CI. On this machine a single-threaded ngspice run takes about
 twice as long when all eight cores are busy as when it runs alone (a decision run at tt on commit
