@@ -9,7 +9,7 @@ LEAVES := comparator diffstage rectifier dac bias
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 COSIM := $(BUILD)/cosim/search_cosim.so
 
-.PHONY: all netlists cosim cosim-check cosim-smoke test calibrate convergence crossings mismatch clean
+.PHONY: all netlists cosim logic cosim-check cosim-smoke test calibrate convergence crossings mismatch clean
 
 all: netlists cosim layout
 
@@ -39,12 +39,15 @@ $(COSIM): rtl/search_cosim.sv rtl/search.sv
 		search_cosim.v $(abspath rtl/search.sv) < /dev/null > vlnggen.log 2>&1
 	@test -f $@ || { tail -20 $(@D)/vlnggen.log; echo "$@: vlnggen made no library"; exit 1; }
 
-# self-check of the search logic in Icarus
-cosim-check:
-	@mkdir -p $(BUILD)/cosim
-	iverilog -g2012 -Wall -o $(BUILD)/cosim/search_tb.vvp rtl/search.sv tests/cases/search_tb.sv
-	cd $(BUILD)/cosim && vvp -n search_tb.vvp | tee search_tb.log
-	@grep -q '^failures = 0$$' $(BUILD)/cosim/search_tb.log
+# the search logic in Icarus: its self-checking bench around the loop model and its reset test,
+# the same command as signoff's logic bench
+logic:
+	@mkdir -p $(BUILD)/logic
+	python3 benches/logic.py --out $(BUILD)/logic | tee $(BUILD)/logic/logic.log
+	@grep -qx 'failures = 0' $(BUILD)/logic/logic.log
+	@grep -qx 'unknown_outputs = 0' $(BUILD)/logic/logic.log
+
+cosim-check: logic
 
 # plain ngspice reads no $$ROOT in a .model, so the bridge is copied with the path filled in
 $(BUILD)/cosim/search_bridge.spice: spice/search_bridge.spice
@@ -64,8 +67,8 @@ cosim-smoke: $(COSIM) $(BUILD)/cosim/search_bridge.spice
 calibrate: all
 	signoff sim signoff/nevtrim.toml search --corner tt --at offset_mv=37 -j 1 --out $(BUILD)/signoff/calibrate
 
-# the project's own tests: measurement code, the logic's self-check, the co-simulation
-test: cosim-check cosim-smoke
+# the project's own tests: measurement code, the logic's benches, the co-simulation
+test: logic cosim-smoke
 	python3 -m pytest -q tests
 
 # the decision bench at the configuration's settings and tightened by ten, three corners (about

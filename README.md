@@ -91,9 +91,22 @@ One calibration at the typical corner, from a fresh clone:
 
     make calibrate
 
-The project's tests (measurement code, the logic's self-check in Icarus, the co-simulation):
+The project's tests (measurement code, the logic's benches in Icarus, the co-simulation):
 
     make test
+
+The search logic has two Icarus benches, run together by signoff's command bench logic (rows
+logic_bench and logic_reset): a self-checking bench around a model of the loop
+(benches/logic_tb.sv) and a reset test (benches/logic_reset_tb.sv). By hand:
+
+    make logic
+
+compiles both into build/logic, prints one line a case and then `failures` and
+`unknown_outputs`; `python3 benches/logic.py --rtl FILE --out FOLDER` runs them on another copy
+of the logic. The planted fault tests/faults/search_decision_limit.patch (the decision limit at 23)
+must fail logic_bench. signoff's fault check runs it in CI, after a clean run of every row; to see
+it alone, apply the patch to a copy of the project and run `signoff sim signoff/nevtrim.toml
+logic` there.
 
 The whole landing check, as CI runs it: `bash .ci/run`.
 
@@ -109,9 +122,9 @@ ten at the three corners (about an hour on one core); its record is in doc/failu
 | layout/ | the comparator's layout, a Magic script on the kit's device generators (`make layout`) |
 | spice/ | nevtrim_core.spice (decision core, phase drivers, core with the DAC); search_bridge.spice (the co-simulated logic) |
 | rtl/ | search.sv and its co-simulation wrapper |
-| benches/ | ngspice decks, one per figure group, and their measurement scripts |
+| benches/ | ngspice decks, one per figure group, and their measurement scripts; the search logic's Icarus benches |
 | nevtrim/ | measurement code used by the benches |
-| tests/ | tests of the measurement code; tests/cases holds the logic's self-check and the co-simulation deck |
+| tests/ | tests of the measurement code; tests/cases holds the co-simulation deck, tests/faults the planted faults |
 | signoff/ | nevtrim.toml (configuration), the locked limits, pending |
 | doc/ | datasheet, design review, design failures, and the scripts that write the result tables and plots |
 
