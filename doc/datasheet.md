@@ -61,6 +61,46 @@ at ss_cold and 0.21 ns at ff_hot, and between the swap drives 0.04 to 0.15 ns in
 sign turns (phases bench, commit 40e0ad2): under the plan's 1 ns ("Design failures", "Non-overlap
 gaps under the planned 1 ns" and "Swap drives 0.04 to 0.15 ns apart when the sign turns").
 
+## Search logic
+
+The search logic is checked in Icarus by two benches, run together as signoff's command bench
+logic. The self-checking bench drives rtl/search.sv through its pins from a model of the loop.
+The channel gives e(c) = offset + (c - 16) VDD/225 + INL(c). Cb holds e through the swap that
+sgn_b sets at the end of half 1, and the sign comparator, with its own offset, strobes in the
+middle of ph3. Ca holds e through the swap that q_sign sets at the end of half 5, and the decision
+comparator strobes worse = held_a - held_b + v_os > 0 in the middle of ph4. Each comparator output
+is right only for the 100 ns after its strobe. A reference search, written apart from the RTL,
+replays the model's decisions. In every half-phase of every frame the bench compares code, h,
+sgn_b, busy, done, at_limit and sign_frame with it, and monitors check that every h pulse lasts
+100 ns from its own clock edge and that the other outputs move only at rising edges. For 25 cases
+the final code and decision count are also worked out by hand.
+
+| group | cases |
+|---|---|
+| offsets of both signs | +-37, +-100, +63, -85, +-120 mV |
+| near zero | 0, +-3, +-5 mV, and +4 mV (two codes equally near) |
+| ends of the code range, blocked steps | +128, +200, -130, -200 mV; +-120 mV at 1.62 V; +100 mV at 1.98 V |
+| decision threshold error v_os | -20 and -9 mV (every step better, 24 decisions), -5, +5 mV, +20 mV (every step worse) |
+| sign comparator offset | +6 mV at +3 mV, -6 mV at -3 mV, -10 mV at +37 mV, +10 mV at -37 mV |
+| DAC INL | 0.5 LSB bow; -1.5 LSB at tap 20; -21 mV at tap 23 with v_os = -20 mV, where the 24th decision is also the second reversal |
+| comparator noise | 2 mV rms at +37 and -100 mV, 10 mV rms at 0 mV, three fixed seeds each |
+| start | dropped and raised again during a calibration; held high after done (no restart); dropped at the end and raised at once; high for one clock |
+| reset | in each of the eight half-phases of a frame, briefly in the sign frame, in the last frame, and while done, each followed by a fresh calibration; reset state checked 1 ns after rst_n falls |
+| back to back | calibrations follow one another without a reset, one of them at the first edge that start allows, two clocks after done |
+
+The reset test starts with every input unknown, the clock and rst_n included. Eight times it
+holds rst_n low for 0.6 to 1.3 us with the other inputs unknown or random, releases it between
+clock edges and runs calibrations on random decisions for 20 us. Every flop resets
+asynchronously, so the 18 output bits are sampled every 5 ns from 1 ns after rst_n falls; the
+first reset comes with the clock stopped. The test counts the output bits that were ever unknown.
+On a copy of the logic whose sgn_b flop is left out of the reset it counts 1 (tests/test_logic.py).
+
+Both benches report zero: failures = 0 over 59 cases and unknown_outputs = 0 (`signoff sim
+signoff/nevtrim.toml logic`, no corners, commit 27ad08f). The bench takes 2.8 s on one core, both
+benches compiled and run. The planted fault search_decision_limit (the decision limit at 23) gave
+failures = 122 in four cases, the three with every step better and the INL case at tap 23
+(`signoff sim signoff/nevtrim.toml logic` on a copy of commit 27ad08f with the patch applied).
+
 ## Blocks
 
 | cell | what | supply current at tt |
