@@ -9,7 +9,7 @@ LEAVES := comparator diffstage rectifier dac bias
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 COSIM := $(BUILD)/cosim/search_cosim.so
 
-.PHONY: all netlists cosim logic cosim-check cosim-smoke test calibrate convergence crossings mismatch clean
+.PHONY: all netlists cosim logic cosim-check cosim-smoke test calibrate convergence crossings mismatch model-sweep clean
 
 all: netlists cosim layout
 
@@ -93,6 +93,13 @@ clean:
 # mismatch beyond the locked rows, outside CI: 30 samples of the rectifier, the difference stage
 # and comp_offset at ss_cold and ff_hot, and of the decision at 3 mV at every corner (a few hours
 # of CPU); the datasheet's mismatch table is written from these folders by doc/mismatch.py
+# the model over offsets from -140 to +140 mV at three corners and three supplies, outside CI; the
+# datasheet's model table and plot are written from these folders by doc/model_plots.py
+model-sweep: all
+	-signoff sim benches/model_sweep.toml model_sweep --corner tt,ss_cold,ff_hot --at vdd=1.62,1.8,1.98 \
+		-j $(shell nproc) --out $(BUILD)/model_sweep
+	python3 doc/model_plots.py $(BUILD)/model_sweep "model sweep of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
+
 mismatch: all
 	-signoff sim benches/mismatch.toml diffstage --corner ss_cold,ff_hot --samples 30 -j $(shell nproc) \
 		--out $(BUILD)/mismatch/stage

@@ -108,6 +108,16 @@ must fail logic_bench. signoff's fault check runs it in CI, after a clean run of
 it alone, apply the patch to a copy of the project and run `signoff sim signoff/nevtrim.toml
 logic` there.
 
+The model (model/) runs as the bench model at each corner: its own block runs through signoff's
+netlist, then 1000 start-ups. The bench agreement compares its decision threshold with the
+transistors' at tt. Longer records run through the model outside CI:
+
+    make model-sweep
+
+runs offsets from -140 to +140 mV at three corners and three supplies and writes the datasheet's
+model table and doc/model_yield.png. The planted fault tests/faults/read_cap_mismatch.patch (Ca's
+read-node capacitor drawn four times too large) must fail model_yield.
+
 The whole landing check, as CI runs it: `bash .ci/run`.
 
 Every bench runs at reltol = 1e-4 with device bypass ([spice] in `signoff/nevtrim.toml`). `make
@@ -124,6 +134,7 @@ ten at the three corners (about an hour on one core); its record is in doc/failu
 | rtl/ | search.sv and its co-simulation wrapper |
 | benches/ | ngspice decks, one per figure group, and their measurement scripts; the search logic's Icarus benches |
 | nevtrim/ | measurement code used by the benches |
+| model/ | the loop's model (loop.py), its block runs (blocks.py), the bench model and the sweep |
 | tests/ | tests of the measurement code; tests/cases holds the co-simulation deck, tests/faults the planted faults |
 | signoff/ | nevtrim.toml (configuration), the locked limits, pending |
 | doc/ | datasheet, design review, design failures, and the scripts that write the result tables and plots |

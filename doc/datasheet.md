@@ -101,6 +101,44 @@ benches compiled and run. The planted fault search_decision_limit (the decision 
 failures = 122 in four cases, the three with every step better and the INL case at tap 23
 (`signoff sim signoff/nevtrim.toml logic` on a copy of commit 27ad08f with the patch applied).
 
+## Model
+
+The model (model/loop.py) follows one calibration frame by frame, as the logic runs it. The error
+at the channel input is e(c) = offset + dac(c) - VDD/2 with the DAC's 32 taps. Cb holds the
+difference stage's output with F and T fed straight or crossed as sgn_b sets them, and Ca the same
+with the sign comparator's reading of the frame, so the stage's gain, its offset and the asymmetry
+of the two paths are all in two tables of the stage output against F - T. Each read node is
+rd = vr + g h + o, with its own gain g and offset o. The decision is worse when
+rd_a - rd_b + n exceeds v_os, the decision comparator's residual threshold alone, and the sign
+comparator's threshold v_sign is taken equal to it (the same cell, its inputs near vcm). The search is the logic's (first step
+up from 16, a blocked step counts as worse, stop at the second reversal or the 24th decision).
+
+| parameter | block run (model/blocks.py), at the bench's corner |
+|---|---|
+| dac taps | operating points of the dac at the 32 codes, into 0.2 pF |
+| stage tables | dc sweeps of F - T from -260 to +260 mV in 10 mV steps through the swap gates, straight and crossed, into the difference stage loaded by Cb and Ca |
+| v_os | the comparator alone with the bias block's current, inputs 10 mV above vr, bisected over eight 400 ns transients |
+| g_b, g_a, o_b, o_a | the decision core with half-phase enables, F - T held at 0 and then at 100 mV for two frames each, read nodes at the strobe of the second |
+| noise n | .noise of the comparator in auto-zero (the follower's noise at inn, integrated to 10 GHz), counted twice for auto-zero and compare, with kT/C of Cb and Ca through the read gain and of the read nodes shared onto Cb |
+
+The noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in a
+transient. It comes to about 0.65 mV rms at the comparator input at tt, 0.44 mV of it from the
+auto-zero sample. The bench model runs its blocks at the corner, then 1000 start-ups with offsets
+uniform over +-120 mV (fixed seed) and prints yield_pct, the share that ends within 1 LSB of the
+code that minimises |F-T|, and residual_lsb. The bench agreement takes the decision threshold of
+the transistors by comp_offset's successive approximation with the "before" level at 11.1 and
+100 mV, and the model's for the same cases from its own block runs. The planted fault
+read_cap_mismatch (Ca's read-node capacitor drawn 7 x 7 um) lowers Ca's read gain to 0.68 against
+0.85, and the model's yield at tt falls to 61.2% (model bench on commit e3f5dc0's circuit with the
+patch, run by hand).
+
+Longer records run through the model outside CI (`make model-sweep`): offsets from -140 to
++140 mV at three corners and three supplies.
+
+<!-- begin model_sweep -->
+Not run yet.
+<!-- end model_sweep -->
+
 ## Blocks
 
 | cell | what | supply current at tt |
