@@ -3,13 +3,15 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 LEAVES := comparator diffstage rectifier dac bias
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 COSIM := $(BUILD)/cosim/search_cosim.so
 
-.PHONY: all netlists cosim logic cosim-check cosim-smoke test calibrate convergence crossings mismatch clean
+.PHONY: all netlists cosim logic flow cosim-check cosim-smoke test calibrate convergence crossings mismatch clean
 
 all: netlists cosim layout
 
@@ -46,6 +48,12 @@ logic:
 	python3 benches/logic.py --out $(BUILD)/logic | tee $(BUILD)/logic/logic.log
 	@grep -qx 'failures = 0' $(BUILD)/logic/logic.log
 	@grep -qx 'unknown_outputs = 0' $(BUILD)/logic/logic.log
+
+# the search logic through OpenROAD-flow-scripts on sky130hd (about 4 minutes on one core), the
+# same command as signoff's flow bench; the flow's folders and flow.log land in build/flow
+flow:
+	@mkdir -p $(BUILD)/flow
+	python3 benches/flow.py --out $(BUILD)/flow
 
 cosim-check: logic
 
