@@ -2,7 +2,7 @@
 
 The flow's own Makefile ($FLOW_HOME) runs synthesis, floorplan, placement, clock tree, routing
 and its final report with flow/config.mk and flow/search.sdc, on one thread, into a fresh
-folder: the run folder ($SIGNOFF_DIR, or --out). Its slow (ss, 100 C, 1.60 V) and fast (ff,
+folder: the run folder ($SIGNOFF_DIR, or --out). Its slow (ss, -40 C, 1.60 V) and fast (ff,
 -40 C, 1.95 V) libraries are timed together in every step, with the SDC's 5% derate; the final
 step extracts the routed wires and writes flow/corners.tcl's report. The figures follow only when
 the flow ran to its end and every report read cleanly.

@@ -11,9 +11,11 @@ export SYNTH_HDL_FRONTEND = slang
 
 # slow and fast libraries, timed together in every step; the platform's typical view stays
 # the synthesis library. 1.60 V and 1.95 V are the kit's nearest views to 1.62 V and 1.98 V.
+# At 1.60 V the cold ss view is the slower one on this logic (1.82 against 2.26 ns of setup
+# slack on one layout), and at 1.95 V the cold ff view the faster.
 SC_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # about 50 flip-flops: a 40% core with room for the hold buffers
