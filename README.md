@@ -83,7 +83,9 @@ Figures of CI run of 2026-12-21 on commit 900133e, from `signoff run signoff/com
 ## Use
 
 Nevtrim needs the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator (for ngspice's
-d_cosim through `vlnggen`), Icarus Verilog, GNU make and Python 3 with the packages in
+d_cosim through `vlnggen`), Icarus Verilog, OpenROAD-flow-scripts with its platform sky130hd in
+`$FLOW_HOME` (with OpenROAD, KLayout, and Yosys with read_slang built in on the PATH), GNU make and
+Python 3 with the packages in
 `requirements.txt`. Its sign-off is the machine's `signoff` command: the project builds and
 simulates, and `signoff` judges. Only a run whose last line is SIGNOFF PASS is signed off.
 
@@ -108,6 +110,19 @@ must fail logic_bench. signoff's fault check runs it in CI, after a clean run of
 it alone, apply the patch to a copy of the project and run `signoff sim signoff/nevtrim.toml
 logic` there.
 
+The search logic also goes through OpenROAD-flow-scripts on sky130hd, run by signoff's command
+bench flow (rows flow_setup_slack, flow_hold_slack and flow_route_violations). By hand:
+
+    make flow
+
+runs the flow's Makefile in `$FLOW_HOME` with flow/config.mk and flow/search.sdc into build/flow
+(synthesis from rtl/search.sv through read_slang, floorplan, placement, clock tree, routing and
+the final report, on one thread) and prints the worst setup and hold slack over the slow and fast
+corners, the router's violations, and the logic's area, cells and power. Each run starts from an
+empty folder. `python3 benches/flow.py --out FOLDER` does the same into another folder. The
+flow's log is build/flow/flow.log and its reports are under build/flow/reports. The run takes
+about 4 minutes on one core (215 s of wall time and 212 s of CPU on commit ba30080).
+
 The whole landing check, as CI runs it: `bash .ci/run`.
 
 Every bench runs at reltol = 1e-4 with device bypass ([spice] in `signoff/nevtrim.toml`). `make
@@ -122,9 +137,10 @@ ten at the three corners (about an hour on one core); its record is in doc/failu
 | layout/ | the comparator's layout, a Magic script on the kit's device generators (`make layout`) |
 | spice/ | nevtrim_core.spice (decision core, phase drivers, core with the DAC); search_bridge.spice (the co-simulated logic) |
 | rtl/ | search.sv and its co-simulation wrapper |
-| benches/ | ngspice decks, one per figure group, and their measurement scripts; the search logic's Icarus benches |
-| nevtrim/ | measurement code used by the benches |
-| tests/ | tests of the measurement code; tests/cases holds the co-simulation deck, tests/faults the planted faults |
+| flow/ | the search logic's OpenROAD flow: configuration, SDC, and the final report's corner script |
+| benches/ | ngspice decks, one per figure group, and their measurement scripts; the search logic's Icarus benches and its flow bench |
+| nevtrim/ | measurement code used by the benches, and the reader of the flow's reports |
+| tests/ | tests of the measurement code; tests/cases holds the co-simulation deck and excerpts of flow reports, tests/faults the planted faults |
 | signoff/ | nevtrim.toml (configuration), the locked limits, pending |
 | doc/ | datasheet, design review, design failures, and the scripts that write the result tables and plots |
 

@@ -101,6 +101,55 @@ benches compiled and run. The planted fault search_decision_limit (the decision 
 failures = 122 in four cases, the three with every step better and the INL case at tap 23
 (`signoff sim signoff/nevtrim.toml logic` on a copy of commit 27ad08f with the patch applied).
 
+## Search logic, implemented
+
+rtl/search.sv goes through OpenROAD-flow-scripts on the platform sky130hd (OpenROAD 26Q2, Yosys
+0.69 with read_slang) by flow/config.mk and flow/search.sdc: synthesis, floorplan, placement,
+clock tree, routing and the final report, one run on one thread. The flow times two corners
+together in every step, slow (sky130_fd_sc_hd ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V),
+and repairs hold to 0.1 ns above zero. The kit has no view of these cells at 1.62 or 1.98 V or at
+125 C. At 1.60 V the cold ss view is the slower one on this logic, and at 1.95 V the cold ff view
+the faster: on the layout below, ss at 100 C reads 2.626 ns of setup slack against 2.360 ns, and ff
+at 100 C 0.253 ns of hold slack against 0.239 ns. The fast corner's 1.95 V is 30 mV under the top
+of the supply range. The flow extracts the routed wires with the platform's one set of rules
+(nominal wires) for both corners.
+
+The 5% derate is set in the SDC (set_timing_derate -early 0.95 and -late 1.05, on cells and nets,
+clock and data), because the flow has no variable for it. flow/corners.tcl reports the worst path
+of each check at each corner after the final step's extraction, and the bench fails unless the
+final SDC holds exactly these two derates. Timed again without them, the same layout reads
+2.485 ns of setup slack at slow and 0.254 ns of hold slack at fast, against the 2.360 and
+0.239 ns below.
+
+| port | constraint | reason |
+|---|---|---|
+| clk | 100 ns, propagated through the built tree | 10 MHz bench clock; the ring's falling-edge flops give the paths into them half a period |
+| worse, sgn | 1 to 30 ns after the falling edge, from a nand2_1 | the comparators' output latches change only after a strobe, and every strobe starts at a falling edge; 30 ns is left to the comparator to regenerate, 20 ns to the logic before the rising edge that samples them |
+| rst_n, start | 1 to 20 ns after the rising edge, from a buf_2 | from the chip's start-up sequencer, registered on the rising edge; rst_n's release is held to recovery and removal |
+| code[4:0] | settled 5 ns after the rising edge, 0.3 pF | the dac's tree of 16 transmission gates on code[0]; the dac has the rest of the half-phase to settle |
+| h[7:0], sgn_b, busy, done, at_limit, sign_frame | settled 5 ns after their edge (falling for h[1], h[3], h[5], h[7]), 20 fF | the phase drivers take each enable as starting at its clock edge; one to four kit cells each |
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | 2.360 ns (busy, against its 5 ns output budget) | 4.137 ns (code[4]) |
+| worst hold slack | 0.815 ns | 0.239 ns (rise_q[0] to rise_q[1] of the ring) |
+| violations left by the detailed router | 0 | |
+| standard-cell area, fill aside | 2196 um2 in a die of 69.2 x 69.2 um | |
+| cells, fill and well taps aside | 189 (33 flip-flops, 112 gates, 29 port and repair buffers, 8 clock-tree cells, 7 inverters) | |
+| power | 67.0 uW at slow, with the timer's default switching activity (no activity from a simulation of the calibration) | |
+
+Figures from `signoff sim signoff/nevtrim.toml flow` (no corners, commit ba30080); `make flow` on
+the same sources printed the same. The run took 215 s of wall time and 212 s of CPU on one core,
+most of it in the router's pin access, which global routing runs (51 s) and detailed routing runs
+again. Timing comes from the flow's own extraction and libraries. signoff's timing check of kind
+block, which extracts again and reads the SDC with its own port budgets, is not run on this logic.
+
+![search logic layout](search_layout.png)
+
+The routed search logic (`$PYTHON_EXE doc/layout_png.py` on the 6_final.gds of that run, commit
+ba30080): code[4:0], h[5] and h[7] on the right edge, clk and done on the left,
+the other pins along the bottom, and the power straps over the rows. The flow placed the pins.
+
 ## Blocks
 
 | cell | what | supply current at tt |
@@ -252,7 +301,8 @@ on the same comparator (Design failures, "comp_offset spreads 2.6 mV at ff_hot")
 The comparator is drawn, 49.3 x 32.4 um: 1597 um2 in `signoff run signoff/comparator.toml` on the
 layout of commit a6d8e80, whose DRC, LVS and extraction passed. The other blocks are not drawn
 yet; their MIM capacitors alone take about 24,000 um2 (the vr and vcm decoupling in the bias
-block and the dac's 22 pF).
+block and the dac's 22 pF). The search logic, placed and routed by the flow, takes a die of
+69.2 x 69.2 um with 2196 um2 of standard cells (Search logic, implemented).
 
 ![comparator layout](comparator_layout.png)
 

@@ -713,3 +713,16 @@ Written by doc/threshold.py from the CI run of 2026-12-21 on commit 900133e, tt,
 | 29 | -1.41 | +0.125 | +1.54 |
 | 30 | -1.99 | -0.875 | +1.11 |
 <!-- end threshold -->
+
+## Search logic flow
+
+**The final report stopped on an unknown flag.** The first run of the flow ended in its final
+step with STA-0562: the corner script asked report_worst_slack for `-corner`, which this
+OpenROAD's timer does not take (it names corners scenes). Fix: report_checks with `-scenes` for
+each corner, one path a group, which also puts the worst path itself in the report.
+
+**A rerun passed over the failed step.** After that fix, the flow's Makefile returned 0 in a few
+seconds without running the final step again, and the corner report was still the broken one. The
+flow writes each step's log through tee, so a failed step leaves its log, and the Makefile takes
+that log for the finished target. Fix: the flow bench empties the flow's logs, objects, reports
+and results before every run, and a test checks that a report left from before is removed.
