@@ -20,6 +20,7 @@ import os
 import pathlib
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
@@ -52,16 +53,20 @@ def run_flow(work):
         command = ["make", "-C", home, f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}",
                    f"WORK_HOME={work}", "NUM_CORES=1", "finish"]
         began = time.monotonic()
+        # in a session of its own, so that a time-out stops the tools that make started too
         with open(work / "flow.log", "w") as log:
-            try:
-                done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=env,
-                                      timeout=TIMEOUT_S)
-            except subprocess.TimeoutExpired:
-                sys.exit(f"the flow ran for over {TIMEOUT_S} s; see {work / 'flow.log'}")
+            with subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=env,
+                                  start_new_session=True) as process:
+                try:
+                    status = process.wait(timeout=TIMEOUT_S)
+                except subprocess.TimeoutExpired:
+                    os.killpg(process.pid, signal.SIGKILL)
+                    process.wait()
+                    sys.exit(f"the flow ran for over {TIMEOUT_S} s; see {work / 'flow.log'}")
     wall = time.monotonic() - began
-    if done.returncode:
+    if status:
         tail = (work / "flow.log").read_text(errors="replace").splitlines()[-20:]
-        sys.exit("\n".join(tail) + f"\nthe flow exited with status {done.returncode}; "
+        sys.exit("\n".join(tail) + f"\nthe flow exited with status {status}; "
                  f"see {work / 'flow.log'}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow ran in {wall:.0f} s, {used.ru_utime + used.ru_stime:.0f} s of CPU")

@@ -1,7 +1,9 @@
+import importlib.util
 import os
 import pathlib
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -130,7 +132,7 @@ def fake_flow(folder, script):
     for tool, text in (("make", script), ("yosys", ""), ("openroad", ""), ("klayout", "")):
         (tools / tool).write_text("#!/bin/sh\n" + text)
         (tools / tool).chmod(0o755)
-    return {**os.environ, "FLOW_HOME": str(home), "PATH": f"{tools}:{os.path.dirname(sys.executable)}"}
+    return {**os.environ, "FLOW_HOME": str(home), "PATH": f"{tools}:{os.path.dirname(sys.executable)}:/usr/bin:/bin"}
 
 
 def test_a_failed_flow_prints_no_figure(tmp_path):
@@ -157,3 +159,50 @@ def test_reports_of_a_failed_step_left_from_before_are_not_read(tmp_path):
     assert done.returncode != 0
     assert " = " not in done.stdout
     assert not (reports / "6_corners.rpt").exists()
+
+
+FAKE_RUN = """for arg; do case "$arg" in WORK_HOME=*) work="${{arg#WORK_HOME=}}" ;; esac; done
+mkdir -p "$work/reports/sky130hd/search/base" "$work/results/sky130hd/search/base" \\
+  "$work/logs/sky130hd/search/base"
+cp {cases}/corners.rpt "$work/reports/sky130hd/search/base/6_corners.rpt"
+: > "$work/reports/sky130hd/search/base/5_route_drc.rpt"
+cp {cases}/route.log "$work/logs/sky130hd/search/base/5_2_route.log"
+{sdc} > "$work/results/sky130hd/search/base/6_final.sdc"
+"""
+
+
+def test_a_finished_run_prints_the_figures_of_its_reports(tmp_path):
+    script = FAKE_RUN.format(cases=CASES, sdc=f"cat {CASES}/final.sdc")
+    done = subprocess.run(BENCH + ["--out", str(tmp_path / "run")], capture_output=True, text=True,
+                          env=fake_flow(tmp_path, script))
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert printed == {"setup_slack_ns": "2.26", "hold_slack_ns": "0.241",
+                       "setup_slack_slow_ns": "2.26", "setup_slack_fast_ns": "4.02",
+                       "hold_slack_slow_ns": "0.771", "hold_slack_fast_ns": "0.241",
+                       "route_violations": "0", "area_um2": "2087", "cells": "187",
+                       "power_uw": "63.8"}
+
+
+def test_a_run_timed_without_the_derate_prints_no_figure(tmp_path):
+    script = FAKE_RUN.format(cases=CASES, sdc=f"grep -v early {CASES}/final.sdc")
+    done = subprocess.run(BENCH + ["--out", str(tmp_path / "run")], capture_output=True, text=True,
+                          env=fake_flow(tmp_path, script))
+    assert done.returncode != 0
+    assert " = " not in done.stdout
+
+
+def test_a_flow_that_overruns_its_time_fails(tmp_path, monkeypatch):
+    spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches/flow.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    marker = tmp_path / "still_running"
+    for name, value in fake_flow(tmp_path, f"(sleep 2; touch {marker}) &\nwait\n").items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(bench, "TIMEOUT_S", 1)
+    (tmp_path / "run").mkdir()
+    with pytest.raises(SystemExit) as stopped:
+        bench.run_flow(tmp_path / "run")
+    assert "ran for over 1 s" in str(stopped.value)
+    time.sleep(2.5)
+    assert not marker.exists()
