@@ -121,7 +121,7 @@ the final report, on one thread) and prints the worst setup and hold slack over 
 corners, the router's violations, and the logic's area, cells and power. Each run starts from an
 empty folder. `python3 benches/flow.py --out FOLDER` does the same into another folder. The
 flow's log is build/flow/flow.log and its reports are under build/flow/reports. The run takes
-about 4 minutes on one core (215 s of wall time and 212 s of CPU on commit ba30080).
+about 4 minutes on one core (212 s of CPU on commit ba30080, 272 s in a run on commit 377785a).
 
 The whole landing check, as CI runs it: `bash .ci/run`.
 

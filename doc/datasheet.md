@@ -139,8 +139,8 @@ final SDC holds exactly these two derates. Timed again without them, the same la
 | power | 67.0 uW at slow, with the timer's default switching activity (no activity from a simulation of the calibration) | |
 
 Figures from `signoff sim signoff/nevtrim.toml flow` (no corners, commit ba30080); `make flow` on
-the same sources printed the same. The run took 215 s of wall time and 212 s of CPU on one core,
-most of it in the router's pin access, which global routing runs (51 s) and detailed routing runs
+the same sources, and the bench again on commit 377785a, printed the same. The run took 215 s of
+wall time and 212 s of CPU on one core (277 s and 272 s in the run on commit 377785a), most of it in the router's pin access, which global routing runs (51 s) and detailed routing runs
 again. Timing comes from the flow's own extraction and libraries. signoff's timing check of kind
 block, which extracts again and reads the SDC with its own port budgets, is not run on this logic.
 

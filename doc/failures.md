@@ -726,3 +726,9 @@ seconds without running the final step again, and the corner report was still th
 flow writes each step's log through tee, so a failed step leaves its log, and the Makefile takes
 that log for the finished target. Fix: the flow bench empties the flow's logs, objects, reports
 and results before every run, and a test checks that a report left from before is removed.
+
+**The hot ss view was not the slow corner.** The first flow took sky130_fd_sc_hd ss at 100 C,
+1.60 V as its slow corner. Timed with the ss view at -40 C and the same voltage, its routed layout
+read 1.82 ns of setup slack instead of 2.26 ns: at 1.60 V the binding paths are slower cold than
+hot. Fix: the cold ss view as the slow corner, which the flow then repairs against (2.36 ns on
+commit ba30080, where the hot view reads 2.63 ns).
