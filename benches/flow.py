@@ -53,7 +53,7 @@ def run_flow(work):
         command = ["make", "-C", home, f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}",
                    f"WORK_HOME={work}", "NUM_CORES=1", "finish"]
         began = time.monotonic()
-        # in a session of its own, so that a time-out stops the tools that make started too
+        # in a process group of its own, so that a time-out stops the tools that make started too
         with open(work / "flow.log", "w") as log:
             with subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=env,
                                   start_new_session=True) as process:
