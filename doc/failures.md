@@ -713,3 +713,22 @@ Written by doc/threshold.py from the CI run of 2026-12-21 on commit 900133e, tt,
 | 29 | -1.41 | +0.125 | +1.54 |
 | 30 | -1.99 | -0.875 | +1.11 |
 <!-- end threshold -->
+
+## Search logic flow
+
+**The final report stopped on an unknown flag.** The first run of the flow ended in its final
+step with STA-0562: the corner script asked report_worst_slack for `-corner`, which this
+OpenROAD's timer does not take (it names corners scenes). Fix: report_checks with `-scenes` for
+each corner, one path a group, which also puts the worst path itself in the report.
+
+**A rerun passed over the failed step.** After that fix, the flow's Makefile returned 0 in a few
+seconds without running the final step again, and the corner report was still the broken one. The
+flow writes each step's log through tee, so a failed step leaves its log, and the Makefile takes
+that log for the finished target. Fix: the flow bench empties the flow's logs, objects, reports
+and results before every run, and a test checks that a report left from before is removed.
+
+**The hot ss view was not the slow corner.** The first flow took sky130_fd_sc_hd ss at 100 C,
+1.60 V as its slow corner. Timed with the ss view at -40 C and the same voltage, its routed layout
+read 1.82 ns of setup slack instead of 2.26 ns: at 1.60 V the binding paths are slower cold than
+hot. Fix: the cold ss view as the slow corner, which the flow then repairs against (2.36 ns on
+commit ba30080, where the hot view reads 2.63 ns).
