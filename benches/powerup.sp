@@ -9,8 +9,8 @@
 * clock is placed so that the launch edge follows start by 65 ns. The logic then runs the
 * decision bench's first calibration: a sign frame at +100 mV and four decisions at step_mv,
 * with the same expected answers. After done, e returns to its value before start, and the
-* mean over the last 200 ns of the run, 2 us after done in the same idle state, is taken as
-* each node's final value.
+* mean over the last microsecond of the run, from 2 to 3 us after done in the same idle state
+* as before start, is taken as each node's final value.
 *
 * Below vdd/2 on the logic's pins the bridge's fixed threshold reads every input high, so the
 * co-simulated logic may launch during the ramp; rst_n takes it back as the pins pass vdd/2.
@@ -49,7 +49,7 @@
 .param trst={tstart - 100n*floor((wait_us - 0.1*ramp_us)*10 + 1e-6)}
 .param clk_td={tl - 100n*floor(tl/100n + 1e-6)}
 .param sh={tl - 225n}
-.param tend={tl + 4000n}
+.param tend={tl + 5000n}
 .csparam tl={tl}
 
 * supplies: the core and the logic's pins, ramped from zero
@@ -92,7 +92,7 @@ xlogic vddl 0 clk rst_n start q_dec q_sign code4 code3 code2 code1 code0
 .control
 run
 let tend = time[length(time) - 1]
-let tfin = tend - 200e-9
+let tfin = tend - 1e-6
 meas tran vddv find v(vdd) at=$&tfin
 let v90 = 0.9*vddv
 let vhalf = vddv/2
@@ -128,7 +128,7 @@ let tqs = tl + 245e-9
 meas tran qs find v(q_sign) at=$&tqs
 let sign_wrong = qs lt vhalf
 
-* settling before the launch edge, against the mean of the run's last 200 ns
+* settling before the launch edge, against the mean of the run's last microsecond
 let vocm = (v(xdut.vop) + v(xdut.vom))/2
 meas tran vcm_fin avg v(xdut.vcm) from=$&tfin to=$&tend
 meas tran vr_fin avg v(xdut.vr) from=$&tfin to=$&tend
