@@ -16,10 +16,11 @@
 * co-simulated logic may launch during the ramp; rst_n takes it back as the pins pass vdd/2.
 *
 * Tolerances: at reltol 1e-4 with bypass, vcm and vr wander by about +-0.4 mV and the stage's
-* output common mode by about +-0.7 mV once settled (tens of microamps meet at vcm, a node of
-* some 80 kOhm), so a settling time to 0.1 mV would time that wander. vcm and vr are timed to
-* 1 mV, the common mode to 2 mV. At reltol 1e-5 without bypass, where the wander is gone, vcm
-* and vr reach 0.1 mV about 0.7 us after they reach 1 mV; the start wait carries that margin.
+* output common mode by about +-0.7 mV over microseconds once settled (tens of microamps meet
+* at vcm, a node of some 80 kOhm), and the final values read from the tail carry up to 0.3 mV
+* of that wander, so a settling time to 0.1 or 1 mV would time the wander. All three are timed
+* to 2 mV. At reltol 1e-5 without bypass the wander is gone, and at tt vcm and vr reach 0.1 mV
+* about 1.7 us after 2 mV (a time constant near 0.6 us); the start wait carries that tail.
 *
 * Figures:
 *   wrong            decisions that differ from the expected one, read as the decision bench
@@ -27,10 +28,10 @@
 *   margin_mv        least signed rd_a - rd_b over the four cases
 *   sign_wrong       1 when q_sign after the sign frame is not the sign of F - T
 *   wait_us          start at vdd/2 less the supply (v(vdd)) at 90% of its final value
-*   vcm_settle_us    last time before the launch edge that vcm is 1 mV from its final value,
-*                    less the supply's 90% time; a node still outside at launch has no crossing
-*                    in that window and fails the measure
-*   vr_settle_us     the same for vr, 1 mV
+*   vcm_settle_us    last time before the launch edge that vcm is 2 mV from its final value,
+*                    less the supply's 90% time; no crossing fails the measure, and a node that
+*                    is out at the launch edge adds the run's length after the 90% point
+*   vr_settle_us     the same for vr, 2 mV
 *   cm_settle_us     the same for the stage's output common mode (vop + vom)/2, 2 mV
 *   settle_us        the latest of the three
 *   nb_settle_us     the same for the stage's bias node nb, 1 mV (not judged)
@@ -138,14 +139,21 @@ let vcm_err = abs(v(xdut.vcm) - vcm_fin)
 let vr_err = abs(v(xdut.vr) - vr_fin)
 let cm_err = abs(vocm - cm_fin)
 let nb_err = abs(v(xdut.xstage.nb) - nb_fin)
-meas tran t_vcm when vcm_err=1e-3 cross=last from=$&t90 to=$&t_launch
-meas tran t_vr when vr_err=1e-3 cross=last from=$&t90 to=$&t_launch
+meas tran t_vcm when vcm_err=2e-3 cross=last from=$&t90 to=$&t_launch
+meas tran t_vr when vr_err=2e-3 cross=last from=$&t90 to=$&t_launch
 meas tran t_cm when cm_err=2e-3 cross=last from=$&t90 to=$&t_launch
 meas tran t_nb when nb_err=1e-3 cross=last from=$&t90 to=$&t_launch
-let vcm_settle_us = (t_vcm - t90)/1u
-let vr_settle_us = (t_vr - t90)/1u
-let cm_settle_us = (t_cm - t90)/1u
-let nb_settle_us = (t_nb - t90)/1u
+meas tran vcm_out find vcm_err at=$&t_launch
+meas tran vr_out find vr_err at=$&t_launch
+meas tran cm_out find cm_err at=$&t_launch
+meas tran nb_out find nb_err at=$&t_launch
+
+* a node that is out at the launch edge reads the run's length after the 90% point
+let late = (tend - t90)/1u
+let vcm_settle_us = (t_vcm - t90)/1u + (vcm_out gt 2e-3)*late
+let vr_settle_us = (t_vr - t90)/1u + (vr_out gt 2e-3)*late
+let cm_settle_us = (t_cm - t90)/1u + (cm_out gt 2e-3)*late
+let nb_settle_us = (t_nb - t90)/1u + (nb_out gt 1e-3)*late
 let settle_us = (vcm_settle_us + vr_settle_us + abs(vcm_settle_us - vr_settle_us))/2
 let settle_us = (settle_us + cm_settle_us + abs(settle_us - cm_settle_us))/2
 let launch_us = (t_launch - t_start)/1u
