@@ -19,8 +19,8 @@
 * output common mode by about +-0.7 mV over microseconds once settled (tens of microamps meet
 * at vcm, a node of some 80 kOhm), and the final values read from the tail carry up to 0.3 mV
 * of that wander, so a settling time to 0.1 or 1 mV would time the wander. All three are timed
-* to 2 mV. At reltol 1e-5 without bypass the wander is gone, and at tt vcm and vr reach 0.1 mV
-* about 1.7 us after 2 mV (a time constant near 0.6 us); the start wait carries that tail.
+* to 2 mV. At reltol 1e-5 without bypass the wander is gone, and at tt vcm reaches 0.1 mV
+* 1.8 us after 2 mV (a time constant near 0.6 us); the start wait carries that tail.
 *
 * Figures:
 *   wrong            decisions that differ from the expected one, read as the decision bench

@@ -27,11 +27,29 @@ second reversal or 24 decisions; its pins are clk, rst_n, start, worse (= q_dec)
 (= q_sign), code[4:0], h[7:0], sgn_b, busy, done, at_limit and sign_frame. A calibration starts with one
 sign frame at code 16 and then takes one 400 ns frame per decision.
 
-Start only once the references have settled. After a supply ramp of 20 ns at tt, vcm and vr
-rise with a time constant of about 0.5 us and the difference stage's bias node is still 0.23 V
-short of its working value at 800 ns; a calibration started then decides wrong (decision bench
-with its supplies ramped, samples 14 and 29 at tt, "Design failures", "The decision core is not
-ready for microseconds after power-up"). The wait from supply to start is not measured yet.
+Start a calibration at least 12 us after the supply has passed 90% of its final value. The bias
+starts within 0.2 us of that point, but the difference stage's bias comes up over several
+microseconds and, while it does, pulls vcm and vr down ("Design failures", "The decision core is
+not ready for microseconds after power-up"). The powerup bench ramps every supply from 0 V,
+holds rst_n low through the ramp, raises start a fixed wait after the 90% point and runs a sign
+frame and four decisions at 6 mV. From the 90% point, vcm, vr and the stage's output common mode
+stay within 2 mV of their final values after (nominal sample, commit 6e2d2f6):
+
+| supply ramp | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 20 ns | 7.38 us | 7.82 us | 5.93 us |
+| 1 us | 7.03 us | 7.84 us | 5.79 us |
+| 10 us | 5.62 us | 7.42 us | 4.07 us |
+
+With start 12 us after the 90% point every decision was right in all nine runs, with at least
+3.59 mV of held margin. The wait is the slowest figure, 7.84 us, plus 2.1 us for the last 2 mV
+to decay below 0.1 mV with ss_cold's time constant of 0.7 us, plus 2 us. The tolerance of 2 mV
+clears the simulator's own wander of vcm and vr at reltol 1e-4. The same deck run by hand at tt
+with reltol 1e-5 and no bypass put vcm and vr within 0.1 mV 8.06 us after the 90% point, 1.8 us
+after vcm came within 2 mV. With a supply that ramps more slowly than 10 us, vcm (VDD/3) follows
+the supply's last 10%, so the wait should be counted from the end of the ramp. Such ramps, the
+crossings and mismatch samples were not run on this bench. The rows powerup_decision and
+powerup_settling hold the 1 us ramp at every corner.
 
 ## One decision frame
 

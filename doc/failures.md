@@ -376,15 +376,27 @@ ramp in the decision bench. All 93 decision runs of the configuration (signoff s
 decided every case: least margin 3.15 mV at tt, 3.29 mV at ss_cold and 2.93 mV at ff_hot over 30
 samples each.
 
-**The decision core is not ready for microseconds after power-up.** With the supplies ramped
-from zero in 20 ns at the start of the decision bench (tt, sample 1), vcm and vr rise with
-a time constant of about 0.5 us through the reference ladder and its decoupling (vcm 0.29 V at
-300 ns and 0.49 V at 800 ns, against 0.595 V), and the difference stage's bias node nb charges
-the gates of its long current sources, some 50 pF, from the few microamps of its mirror (0.15 V
-at 300 ns, 0.36 V at 800 ns, against 0.59 V). A calibration started then decides wrong: five of
-eight cases in samples 14 and 29 at tt and sample 3 at ff_hot. The search's start must wait for
-the references and the stage; that wait is not measured yet (signoff/pending), and the benches
-start from the settled operating point.
+**The decision core is not ready for microseconds after power-up.** With the supplies ramped from
+zero in 20 ns at the start of the decision bench (tt, sample 1), vcm and vr rise with a time
+constant of about 0.5 us through the reference ladder and its decoupling (vcm 0.29 V at 300 ns and
+0.49 V at 800 ns, against 0.595 V), and the difference stage's bias node nb charges the gates of
+its long current sources, some 50 pF, from the few microamps of its mirror (0.15 V at 300 ns, 0.36
+V at 800 ns, against 0.59 V). A calibration started then decides wrong: five of eight cases in
+samples 14 and 29 at tt and sample 3 at ff_hot. The powerup bench (every supply ramped from 0 V in
+1 us, tt, nominal sample, commit 6e2d2f6, waveforms written out by hand) shows why the core needs
+some 7 us from the supply's 90% point. The gate of the stage's pmos sources, pb, carries about 15
+pF (two W/L = 100/8 devices and their 20/8 diode) and is pulled down by one sink of nb's mirror,
+at the current density of the stage's output sinks, which have only their outputs' small
+capacitance to pull. From 2.5 to 5 us after the ramp began, the output sinks run with the sources
+still off: pb is at 1.78 V at 2.5 us and 0.49 V at 5 us, both outputs fall to 39 mV at 4.7 us and
+pull vcm through the 16 kOhm loads from 0.58 to 0.20 V, and vr to 0.18 V with it. The ladder then
+restores them: vcm, vr and the stage's output common mode are within 2 mV of their final values
+7.03 us after the 90% point at tt, 7.84 us at ss_cold and 5.79 us at ff_hot, and within 8 us for
+ramps of 20 ns and 10 us. Fix: none in the circuit. A calibration must start at least 12 us after
+the supply passes 90% (Nevtrim datasheet, rows powerup_decision and powerup_settling), and one
+started then decided every case right at the three corners for all three ramps. Holding the output
+sinks off until pb is up would shorten the wait; it was not tried. The other benches still start
+from the settled operating point.
 
 **A decision run takes three minutes in CI against its budget of 90 s.** In the CI run of
 2026-12-21 on commit 62bc59f (eight runs at a time on eight cores) a decision run took 193 s on
