@@ -13,11 +13,13 @@
 * The order keeps every large "before" value on the side of sgn_b, which the logic took
 * from a sign of at least 94 mV; only a 1 mV "before" value may follow a 1 mV sign.
 *
-* The operating point is ngspice's transient one, 20 us from supplies at zero in steps of
-* 10 ns, with node sets that start the bias and clear the comparators' output latches; Newton's
-* and source stepping's attempts are skipped. With steps of 100 ns the event-driven logic's
-* second operating point failed in some samples, and with a 10 us ramp it still failed in one
-* sample at ff_hot on the drawn comparator (doc/failures.md).
+* The operating point is ngspice's transient one, 8 us in steps of 10 ns, with node sets that
+* start the bias and clear the comparators' output latches; Newton's and source stepping's
+* attempts are skipped. vr, the slowest reference (0.7 us at ss_cold), is then within 10 uV.
+* With steps of 100 ns the event-driven logic's second operating point failed in some samples,
+* and over 10 us it failed in one sample at ff_hot where 5, 8 and 20 us solved it: the
+* comparators' inputs and the hold capacitors float there with every switch open, so which
+* sample needs a second operating point varies with the length (doc/failures.md).
 *
 * Figures:
 *   wrong            decisions that differ from the expected one, read from q_dec just
@@ -91,7 +93,7 @@ xlogic vddl 0 clk rst_n start q_dec q_sign code4 code3 code2 code1 code0
 .save v(f) v(t) v(q_dec) v(q_sign) v(sgn_b) v(h7) v(vdd) v(xdut.rd_b) v(xdut.rd_a) v(xdut.vop) v(xdut.vom)
 
 .control
-optran 0 0 0 10n 20u 0
+optran 0 0 0 10n 8u 0
 run
 let eft = v(f) - v(t)
 let dvo = v(xdut.vop) - v(xdut.vom)

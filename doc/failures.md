@@ -445,6 +445,25 @@ the budget, which stays open (signoff/pending). That run's decision bench alread
 operating point over 20 us in place of 10 us ("Second operating point failed in one ff_hot
 sample"); what that costs was not measured.
 
+Measured since, one run at a time beside five others (nominal and sample runs of the decision
+bench, commit e3f5dc0's circuit): the transient operating point over 20 us took about 20 s of a
+90 s run at tt, and a run that needs a second operating point (10 of 93 in the run below) pays it
+twice. Over 5 us the operating point differed from the 20 us one by at most 30 uV at tt outside
+nodes that float with every switch open (the comparators' inputs and the hold capacitors' plates),
+and the eight held differences of sample 1 moved by up to 0.13 mV, within the bench's own
+0.2 mV; at ss_cold vr was still 0.45 mV low after 5 us (its time constant there is about 0.7 us),
+and over 2 us the stage was not settled and four cases of sample 1 at tt were decided wrong. Over
+10 us, sample 20 at ff_hot failed its second operating point again ("timestep too small" in the
+decision comparator's input pair, whose gate floats there), where 5, 8 and 20 us each solved it
+with one; node sets on the floating nodes made more runs need a second operating point, not fewer.
+Fix: 8 us (vr within 10 uV at ss_cold). A whole run at tt took 78 s against 103 s over 20 us, side
+by side. All 93 decision runs of the configuration over 8 us (signoff sim, 2026-12-21, on commit
+e3f5dc0 with that change) solved their operating points, 10 through a second one, and decided
+every case: least margin at 6 mV 3.13 mV at tt, 3.24 mV at ss_cold and 2.85 mV at ff_hot (3.15,
+3.29 and 2.93 mV over 20 us in CI), and every 3 mV case of the nominal samples right. Which sample
+needs a second operating point, and whether it solves, still depends on the floating nodes; CI
+shows it on every run.
+
 **Crossing cases decided with a turned 1 mV sign at ss_cold.** In the nominal sample at ss_cold
 the two crossing cases whose "before" value is 1 mV held rd_a - rd_b of 7.2 and 7.7 mV, against
 5.1 to 5.7 mV in the other cases. The sign comparator had read the 1 mV of the frame before with
