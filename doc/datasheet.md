@@ -4,9 +4,10 @@ Nevtrim nulls the offset of a bridge-sensor channel at start-up. It steps a 5-bi
 mid-code and keeps a step only when |F-T| fell, F being the channel output and T its target
 level. The decision core rectifies before it subtracts, so the difference stage's offset acts
 alike on the two samples that each decision compares, and an auto-zeroed regenerative
-comparator makes the decision. Supply 1.62 to 1.98 V, -40 to 125 C, 10 MHz clock. Every figure
-below is from the schematic; each names the run that made it. The comparator is drawn, and every
-bench that holds it now simulates its layout extracted; those runs are not in these tables yet.
+comparator makes the decision. Supply 1.62 to 1.98 V, -40 to 125 C, 10 MHz clock. The comparator
+is drawn, and every bench that holds it simulates its layout extracted with capacitance; the other
+analog blocks are schematics, the search logic is RTL (and a routed sky130hd layout for its timing),
+and the model is Python. Each figure names its source and the run that made it.
 
 ## Pins of nevtrim_core
 
@@ -156,6 +157,7 @@ Longer records run through the model outside CI (`make model-sweep`): offsets fr
 <!-- begin model_sweep -->
 Not run yet.
 <!-- end model_sweep -->
+
 ## Search logic, implemented
 
 rtl/search.sv goes through OpenROAD-flow-scripts on the platform sky130hd (OpenROAD 26Q2, Yosys
@@ -355,9 +357,24 @@ on the same comparator (Design failures, "comp_offset spreads 2.6 mV at ff_hot")
 
 The comparator is drawn, 49.3 x 32.4 um: 1597 um2 in `signoff run signoff/comparator.toml` on the
 layout of commit a6d8e80, whose DRC, LVS and extraction passed. The other blocks are not drawn
-yet; their MIM capacitors alone take about 24,000 um2 (the vr and vcm decoupling in the bias
-block and the dac's 22 pF). The search logic, placed and routed by the flow, takes a die of
-69.2 x 69.2 um with 2196 um2 of standard cells (Search logic, implemented).
+yet: their areas below are estimates from their devices, dominated by the MIM capacitors (the vr
+and vcm decoupling in the bias block and the dac's 22 pF). The search logic, placed and routed by
+the flow, takes a die of 69.2 x 69.2 um with 2196 um2 of standard cells (Search logic,
+implemented).
+
+<!-- begin area -->
+Written by doc/area.py. The comparator's area is drawn (signoff run signoff/comparator.toml, layout of commit a6d8e80); the others are estimates: their device footprints plus 21.9 um2 a device, what the drawn comparator adds to each of its devices.
+
+| block | devices | device footprints (um2) | area (um2) | source |
+|---|---|---|---|---|
+| comparator (two) | 60 | 282 | 1597 each | drawn |
+| diffstage | 29 | 12645 | 13280 | estimate |
+| rectifier | 36 | 430 | 1219 | estimate |
+| dac | 183 | 17371 | 21382 | estimate |
+| bias | 44 | 20355 | 21319 | estimate |
+| phases | 44 kit cells | 233 (cell outlines) | 388 | estimate |
+| analog core, without the search logic | | | 60782 | estimate |
+<!-- end area -->
 
 ![comparator layout](comparator_layout.png)
 
