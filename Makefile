@@ -11,7 +11,7 @@ LEAVES := comparator diffstage rectifier dac bias
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 COSIM := $(BUILD)/cosim/search_cosim.so
 
-.PHONY: all netlists cosim logic flow cosim-check cosim-smoke test calibrate convergence crossings mismatch model-sweep clean
+.PHONY: all netlists cosim logic flow cosim-check cosim-smoke test calibrate convergence crossings mismatch model-sweep steps clean
 
 all: netlists cosim layout
 
@@ -107,6 +107,13 @@ model-sweep: all
 	-signoff sim benches/model_sweep.toml model_sweep --corner tt,ss_cold,ff_hot --at vdd=1.62,1.8,1.98 \
 		-j $(shell nproc) --out $(BUILD)/model_sweep
 	python3 doc/model_plots.py $(BUILD)/model_sweep "model sweep of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
+
+# the decision bench's nominal sample at step sizes from 1 to 8 mV at three corners, outside CI; the
+# datasheet's margin table and doc/margin_steps.png are written from these folders by doc/steps.py
+steps: all
+	-signoff sim signoff/nevtrim.toml decision --corner tt,ss_cold,ff_hot --samples 0 --at step_mv=1,2,3,4,6,8 \
+		-j $(shell nproc) --out $(BUILD)/steps
+	python3 doc/steps.py $(BUILD)/steps "steps run of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
 
 mismatch: all
 	-signoff sim benches/mismatch.toml diffstage --corner ss_cold,ff_hot --samples 30 -j $(shell nproc) \

@@ -141,7 +141,9 @@ up from 16, a blocked step counts as worse, stop at the second reversal or the 2
 | noise n | .noise of the comparator in auto-zero (the follower's noise at inn, integrated to 10 GHz), counted twice for auto-zero and compare, with kT/C of Cb and Ca through the read gain and of the read nodes shared onto Cb |
 
 The noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in a
-transient. It comes to about 0.65 mV rms at the comparator input at tt, 0.44 mV of it from the
+transient. The follower's noise at inn, integrated, is what Caz keeps when auto-zero ends (Caz's
+kT/C with the OTA's own share), so Caz has no separate term; the hold and read capacitors' kT/C is
+added by hand. It comes to about 0.65 mV rms at the comparator input at tt, 0.44 mV of it from the
 auto-zero sample. The bench model runs its blocks at the corner, then 1000 start-ups with offsets
 uniform over +-120 mV (fixed seed) and prints yield_pct, the share that ends within 1 LSB of the
 code that minimises |F-T|, and residual_lsb. The bench agreement takes the decision threshold of
@@ -266,6 +268,16 @@ Figures of CI run of 2026-12-21 on commit 900133e, from `signoff run signoff/com
 | Phase margin of the comparator's auto-zero follower loop (extracted) | at least 55 | 85.048 | deg | ss_cold | met |
 | Comparator threshold after auto-zero with ideal drives, nominal sample, inputs at vr + 11 mV (block budget for the systematic residual offset) | at least -0.3, at most 0.3 | 0.21875 | mV | tt | met |
 <!-- end comparator -->
+
+## Decision margin against step size
+
+The decision bench's eight cases at step sizes from 1 to 8 mV, nominal sample: the least held
+difference rd_a - rd_b, signed toward the right decision. The specification's row is 6 mV (binding)
+and 3 mV (stretch).
+
+<!-- begin steps -->
+Not run yet.
+<!-- end steps -->
 
 ## Crossings
 
