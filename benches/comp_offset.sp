@@ -84,6 +84,15 @@ bdx dx 0 v='{span}*(u(time-835n)*(1-2*u(v(b1)-{vdd/2}))/2 + u(time-1235n)*(1-2*u
 + + u(time-2435n)*(1-2*u(v(b5)-{vdd/2}))/32 + u(time-2835n)*(1-2*u(v(b6)-{vdd/2}))/64
 + + u(time-3235n)*(1-2*u(v(b7)-{vdd/2}))/128)'
 
+* decision latch: breakpoints every 0.4 ns for 10 ns from each strobe (375 ns into every frame)
+* keep the time step near 0.1 ns while it regenerates. With the steps that the tolerances alone
+* allow, the integrator holds it at its balance point for tens of ns when its input is within
+* about 1 mV of the trip point, and it then falls either way (ff_hot, sample 12).
+vlim lim 0 pwl(0 0 0.4n 1 0.8n 0 1.2n 1 1.6n 0 2n 1 2.4n 0 2.8n 1 3.2n 0 3.6n 1 4n 0 4.4n 1
++ 4.8n 0 5.2n 1 5.6n 0 6n 1 6.4n 0 6.8n 1 7.2n 0 7.6n 1 8n 0 8.4n 1 8.8n 0 9.2n 1 9.6n 0 10n 1
++ 10.4n 0 400n 0) td=375n r=0
+rlim lim 0 1meg
+
 * sensor
 vt t_src 0 {vdd/2}
 rt t_src t 1k
