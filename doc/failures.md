@@ -608,17 +608,66 @@ the comparator in it is the extracted one: 90.0, 85.9 and 92.4 deg at tt, ss_col
 
 ## Decision threshold: read path and comparator
 
-**comp_offset spreads 2.6 mV at ff_hot (open).** Over 30 samples on the extracted comparator
-(comp_offset bench, commit 23c0cf2, `make mismatch`'s comp_offset group) the residual offset at
-the channel input reads sigma 2.64 mV at ff_hot (samples from -7.88 to +3.62 mV, six beyond
-+-3 mV) against 0.73 mV at ss_cold; every run's own check of the applied input held (largest
-applied_err_uv a few uV; vr_step_mv 0.002 mV in sample 12). Yet the decision bench at ff_hot, on
-the same layout and drivers, decided every 6 mV case in the nominal and 29 of 30 samples, which a
-threshold of -7.9 mV would not allow in its "better" cases. Not explained yet: the same sample
-number need not be the same mismatch circuit in the two benches (their decks hold different
-instances before the comparator), so the two sets of 30 are two draws, and comp_offset's
-successive approximation assumes a decision that depends only on the present input, which a
-latch or read node with memory of the frame before would break at ff_hot. Open, in
+**comp_offset spreads 2.6 mV at ff_hot.** Over 30 samples on the extracted comparator (comp_offset
+bench, commit 23c0cf2, `make mismatch`'s comp_offset group) the residual offset at the channel input
+read sigma 2.64 mV at ff_hot (samples from -7.88 to +3.62 mV, six beyond +-3 mV) against 0.73 mV at
+ss_cold, while the decision bench at ff_hot decided every 6 mV case in 30 of 30 samples with held
+differences leaning the right way by 2.93 mV at least (CI run on commit 900133e). Part of the spread
+was the bench, and most of it is the comparator.
+
+The bench met a latch that the simulator held. Sample 12 at ff_hot (-7.875 mV, reproduced from its
+run folder, decks of commit 23c0cf2 run by hand) was rerun with fixed "after" values in place of
+the bisection: -2, -6.5, -12, -6.5, -2, -6.5, -12 and -6.5 mV. The held values carry little memory:
+rd_a - rd_b read -4.19, -4.22, -4.10 and -3.88 mV in the four -6.5 mV frames (-4.15 mV after a -2
+mV frame and -3.96 mV after a -12 mV one with reltol and chgtol tightened by ten), and Cb's sample
+stayed 18.6 to 19.1 mV above vr. Yet those four frames decided "not worse", "worse", "worse", "not
+worse". After the strobe the latch's outputs o1 and o2 sat together near 0.72 V, in one frame for
+35 ns, and then fell either way: as nothing else moves then, the time step grows toward 5 ns, and
+the trapezoidal integrator holds the latch at its unstable balance point. Device bypass off did not
+change it. With reltol and chgtol tightened by ten (1e-5, 1e-16), or with the time step held near
+0.1 ns for 10 ns from each strobe, every frame resolved within 2.5 ns of the strobe, and the
+decision followed the OTA output against the held node at the strobe (out - inn): "worse" down to
+-33.6 mV, "not worse" from -34.05 mV. The successive approximation counts on exactly such a
+decision. At the configuration's settings it met a band about 1.3 mV wide at the comparator input
+in which the decision fell either way, and walked through it: sample 12 said "worse" at held
+differences down to -5.13 mV and ended at -7.875 mV.
+
+Fix: the comp_offset bench sets breakpoints every 0.4 ns for 10 ns from each decision strobe (commit
+b9de2df). Sample 12 at ff_hot then reads -6.625 mV, the same as the unmended deck with reltol and
+chgtol tightened by ten (47 s against 244 s, one run each on a shared machine), and at ss_cold
+-2.375 mV, as before. Sample 24 at ff_hot reads +0.625 mV (+2.125 mV before) and +1.125 mV with the
+tightened settings, with or without the breakpoints, so the 0.5 mV left there at the configuration's
+reltol is not the latch's. Over the 30 samples at ff_hot the mended bench reads sigma 2.40 mV (from
+-6.625 to +4.125 mV, six beyond +-3 mV) against 2.64 mV before, on the same samples and extracted
+netlist (signoff sim with -j 2: 12.9 minutes, 50 s of CPU a run). No sample moved by more than 1.5
+mV. The crossings run's two samples 9.7 mV apart at ff, 125 C, 1.62 V (commit 7e93245) predate the
+fix and were not rerun.
+
+The comparator's own trip is large at ff_hot. In sample 12 (mended bench) the latch trips at p1 - p2
+= +26 mV at ff_hot and between +18 and +27 mV at ss_cold, its own mismatch, but the preamp and the
+OTA ahead of it divide that by 0.82 x 8.8 at ff_hot against 2.1 x 17 at ss_cold (slopes over the
+run's frames of p1 - p2 against out - inn and of out - inn against rd_a - rd_b): 3.6 mV against 0.6
+mV at the comparator input. The preamp pair is in triode at ff_hot. Its source (pts) sits 0.13 V
+above its drains there (pts 1.13 V, p1 and p2 near 1.00 V, inputs at 0.61 V) against 0.37 V at
+ss_cold, because the lvt pair's gate-source voltage is 0.52 V at 125 C while the long diode loads
+(nfet 0.42/4 um) need 1.0 V of gate voltage. So the preamp's gain, near 4 in the design, is 0.8
+there. The threshold also moves with the level of the read nodes: with the "before" value at 100 mV
+in place of 11.1 mV (read nodes near 0.69 V) sample 12 reads -4.625 mV (mended bench).
+
+That is why the decision bench passes. Its closest "better" case in sample 12 (|F-T| from 100 to 94
+mV) holds rd_a - rd_b = -3.43 mV with the read nodes near 0.68 V, where the pair has 0.16 V and the
+preamp's gain is about 1.6, so p1 - p2 reaches +35.4 mV (out - inn -30.8 mV), past the latch's +26
+mV, and the comparator says "not worse" (decision deck of commit 900133e, ff_hot, sample 12, rerun
+by hand with the same breakpoints at the strobes of its first four cases; -3.47 mV and the same
+decision without them). Its margin_mv counts the held values only, so the comparator's offset takes
+from it unseen: here about 0.7 mV of the 3.43 mV is left. The decision bench runs without the
+breakpoints, so a case within about 1 mV of the trip may fall either way there too.
+
+Proposed fix, not made: headroom for the preamp pair at ff_hot, so that its gain stays near its
+design value, for example with lvt diode loads. A trial on sample 12's extracted netlist with the
+two loads edited to nfet_01v8_lvt (so their mismatch draw is not the same) gave 0.23 V from pts to
+the drains, a preamp gain of 1.8 and -3.125 mV at ff_hot. It needs the loads redrawn and the
+comparator's rows, comp_offset at every corner and the decision bench rerun; open in
 signoff/pending.
 
 **Read nodes above vr with nothing held.** With F = T the read nodes sit above vr once read, by
