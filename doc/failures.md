@@ -640,8 +640,10 @@ tightened settings, with or without the breakpoints, so the 0.5 mV left there at
 reltol is not the latch's. Over the 30 samples at ff_hot the mended bench reads sigma 2.40 mV (from
 -6.625 to +4.125 mV, six beyond +-3 mV) against 2.64 mV before, on the same samples and extracted
 netlist (signoff sim with -j 2: 12.9 minutes, 50 s of CPU a run). No sample moved by more than 1.5
-mV. The crossings run's two samples 9.7 mV apart at ff, 125 C, 1.62 V (commit 7e93245) predate the
-fix and were not rerun.
+mV. At tt the 30 samples read sigma 0.86 mV against 0.91 mV in the CI run on commit 900133e, with
+the same mean (-1.18 mV); nine moved, by 0.5 mV at most (signoff sim with -j 2: 14.7 minutes, 57 s
+of CPU a run). The crossings run's two samples 9.7 mV apart at ff, 125 C, 1.62 V (commit 7e93245)
+predate the fix and were not rerun.
 
 The comparator's own trip is large at ff_hot. In sample 12 (mended bench) the latch trips at p1 - p2
 = +26 mV at ff_hot and between +18 and +27 mV at ss_cold, its own mismatch, but the preamp and the
