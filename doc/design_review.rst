@@ -199,3 +199,24 @@ it.
      - t_up in the startup bench's may_fail, so start_us reads the run's length; the planted
        fault bias_startup_pulldown (the start-up injector's drain on vbn) must fail bias_startup.
      - the fault check of signoff/nevtrim.toml in CI.
+   * - 9
+     - A calibration started a few microseconds after power-up decided wrong: vcm and vr settle
+       through their decoupling, and the stage's current sources turn on slowly (The decision
+       core is not ready for microseconds after power-up).
+     - No circuit change; start waits 12 us after the supply passes 90% (datasheet, Start-up).
+     - powerup bench from a supply at zero, rows powerup_decision and powerup_settling at three
+       corners in CI.
+   * - 10
+     - comp_offset read thresholds millivolts apart at ff_hot: the decision latch stayed at its
+       balance point for tens of ns when its input lay within about 1 mV of the trip, and fell
+       either way (comp_offset spreads at ff_hot).
+     - Breakpoints every 0.4 ns for 10 ns after each strobe in the comparator-offset bench. The
+       rest of the spread is the comparator's: its preamp runs near triode at ff_hot and divides
+       the latch offset by 0.82 (listed in signoff/pending, with the proposed fix).
+     - comp_offset over 30 samples at ff_hot outside CI (datasheet, Mismatch); comparator_offset_sigma
+       at tt in CI.
+   * - 11
+     - The decision bench's transient operating point took a fifth of each run's CPU, twice where
+       the logic needed a second one (Benches, "A decision run takes three minutes").
+     - The operating point over 8 us in place of 20 us, vr within 10 uV at ss_cold.
+     - All 93 decision runs of the configuration before landing, and CI.

@@ -28,6 +28,8 @@ second reversal or 24 decisions; its pins are clk, rst_n, start, worse (= q_dec)
 (= q_sign), code[4:0], h[7:0], sgn_b, busy, done, at_limit and sign_frame. A calibration starts with one
 sign frame at code 16 and then takes one 400 ns frame per decision.
 
+### Start-up
+
 Start a calibration at least 12 us after the supply has passed 90% of its final value. The bias
 starts within 0.2 us of that point, but the difference stage's bias comes up over several
 microseconds and, while it does, pulls vcm and vr down ("Design failures", "The decision core is
