@@ -159,8 +159,27 @@ Longer records run through the model outside CI (`make model-sweep`): offsets fr
 +140 mV at three corners and three supplies.
 
 <!-- begin model_sweep -->
-Not run yet.
+Written by doc/model_plots.py from the model sweep of 2026-12-21 on commit 7ab5181 (`make model-sweep`). Offsets from -140 to +140 mV in 0.5 mV steps, five noise draws each; the model's parameters from its block runs at the corner and supply.
+
+| corner | supply (V) | within 1 LSB, +-120 mV (%) | within 1 LSB, +-140 mV (%) | largest code error | most decisions | longest calibration (us) |
+|---|---|---|---|---|---|---|
+| ff_hot | 1.62 | 100.00 | 100.00 | 1 | 18 | 7.6 |
+| ff_hot | 1.8 | 100.00 | 100.00 | 1 | 18 | 7.6 |
+| ff_hot | 1.98 | 100.00 | 100.00 | 1 | 18 | 7.6 |
+| ss_cold | 1.62 | 100.00 | 100.00 | 1 | 18 | 7.6 |
+| ss_cold | 1.8 | 100.00 | 100.00 | 1 | 18 | 7.6 |
+| ss_cold | 1.98 | 100.00 | 100.00 | 1 | 18 | 7.6 |
+| tt | 1.62 | 100.00 | 100.00 | 1 | 18 | 7.6 |
+| tt | 1.8 | 100.00 | 100.00 | 1 | 18 | 7.6 |
+| tt | 1.98 | 100.00 | 100.00 | 1 | 18 | 7.6 |
 <!-- end model_sweep -->
+
+Every start-up of the sweep ends within 1 LSB of the best code, at every corner and supply, in at
+most 18 decisions: the longest calibration takes 7.6 us. Beyond the dac's range (-120 to +128 mV at
+1.8 V, -108 to +115 mV at 1.62 V) the search ends at code 31 or 0, the best code there, and the
+residual grows with the offset.
+
+![model start-ups over offset](model_yield.png)
 
 ## Search logic, implemented
 
