@@ -173,6 +173,17 @@ has to be understood and won back, and checked on the rectifier at every corner 
 decision rows, before it goes in. Not changed; the rows stay open in signoff/pending. The stage also draws 75 uA at tt
 against its 60 uA budget (idd_ua, same bench), before any of these trials.
 
+**One mismatch sample of the rectifier at 2.13 mV (open).** Over 30 samples at ss_cold and 30 at
+ff_hot (`make mismatch`, rectifier group, commit 43587f8, schematic) the rectifier's symmetry
+reads at most 0.51 mV at ff_hot, but 2.13 mV in sample 24 at ss_cold, all of it at 250 mV, where
+the read slope has fallen to 0.70 (the stage and the hold path compress there). The figure holds
+when the bench is tightened: 2.27 mV with reltol 1e-5 and chgtol 1e-15, 2.20 mV with the time
+step held under 0.05 ns in place of 0.2 ns (the same deck run by hand, 2026-12-21). So it is the
+circuit's: the two paths differ by about 1.5 mV at the read node at 250 mV in that draw. The
+specification's row is met at every corner on the nominal sample (0.91 mV at most in CI); the
+locked row has no mismatch samples, and this is the project's own 30-sample check. Not changed:
+the stage's wider sinks that the crossings want raise this asymmetry further (above).
+
 ## Benches
 
 **A bias that never started voided the start-up run.** With the start-up injector's drain on vbn
