@@ -67,7 +67,7 @@ def plot(found, target, run):
     axis.set_xlabel("change of |F-T| at the channel input (mV)")
     axis.set_ylabel("least held margin (mV)")
     axis.legend(fontsize=8)
-    axis.set_title(f"decision margin, {run} (made by doc/steps.py)", fontsize=8)
+    axis.set_title(f"decision margin, nominal sample\n{run} (made by doc/steps.py)", fontsize=8)
     figure.tight_layout()
     figure.savefig(target)
 

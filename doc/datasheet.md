@@ -297,8 +297,20 @@ difference rd_a - rd_b, signed toward the right decision. The specification's ro
 and 3 mV (stretch).
 
 <!-- begin steps -->
-Not run yet.
+Written by doc/steps.py from the steps run of 2026-12-21 on commit 82b0156 (`make steps`): the decision bench's nominal sample at each step size, the least held difference signed toward the right decision (mV) and, in brackets, the wrong decisions of eight.
+
+| corner | 1 mV | 2 mV | 3 mV | 4 mV | 6 mV | 8 mV |
+|---|---|---|---|---|---|---|
+| ff_hot | -1.87 (6) | 0.46 (0) | 1.31 (0) | 2.17 (0) | 3.92 (0) | 5.55 (0) |
+| ss_cold | -2.78 (6) | 0.45 (0) | 1.23 (0) | 2.06 (0) | 3.68 (0) | 5.22 (0) |
+| tt | -3.70 (6) | 0.13 (0) | 0.99 (0) | 1.86 (0) | 3.54 (0) | 5.28 (0) |
 <!-- end steps -->
+
+At 2 mV every case is still decided right in the nominal sample at every corner; at 1 mV six of
+eight are wrong. The residual threshold, about -1 mV at the channel input (Decision threshold:
+read path and comparator), leans every case toward "worse", so the "better" cases fail first.
+
+![decision margin against step size](margin_steps.png)
 
 ## Crossings
 
