@@ -306,9 +306,11 @@ Written by doc/steps.py from the steps run of 2026-12-21 on commit 82b0156 (`mak
 | tt | -3.70 (6) | 0.13 (0) | 0.99 (0) | 1.86 (0) | 3.54 (0) | 5.28 (0) |
 <!-- end steps -->
 
-At 2 mV every case is still decided right in the nominal sample at every corner; at 1 mV six of
-eight are wrong. The residual threshold, about -1 mV at the channel input (Decision threshold:
-read path and comparator), leans every case toward "worse", so the "better" cases fail first.
+At 2 mV every case is still decided right in the nominal sample at every corner. At 1 mV the
+four "better" cases are decided "worse" while the four "worse" ones stay right: the residual
+threshold, about -1 mV at the channel input (Design failures, "Decision threshold: read path and
+comparator"), leans every decision toward "worse". The count of six wrong includes the frames that
+the search, ended early by those reversals, never ran.
 
 ![decision margin against step size](margin_steps.png)
 
