@@ -376,7 +376,7 @@ samples of the rectifier's symmetry, the difference stage's output common mode a
 comparator's residual offset at ss_cold and ff_hot, and of the decision at 3 mV at every corner.
 
 <!-- begin mismatch -->
-Written by doc/mismatch.py from the mismatch runs of 2026-12-21 (difference stage on commit 90d380f; comp_offset and read_offset on commit 23c0cf2 and rectifier on commit 43587f8, extracted comparator) (`make mismatch`). Per corner: samples, mean, sigma (n - 1), least and greatest of the per-sample values; the last column is signoff's verdict on the row.
+Written by doc/mismatch.py from the mismatch runs of 2026-12-21 (difference stage on commit 90d380f; read_offset on commit 23c0cf2; rectifier on commit 43587f8; decision at 3 mV on commit fd53c96; comp_offset on commit 87f1b8d, with its latch resolved; extracted comparator) (`make mismatch`). Per corner: samples, mean, sigma (n - 1), least and greatest of the per-sample values; the last column is signoff's verdict on the row.
 
 | row | unit | corner | samples | mean | sigma | least | greatest | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -384,21 +384,43 @@ Written by doc/mismatch.py from the mismatch runs of 2026-12-21 (difference stag
 | Rectifier symmetry \|\|+v\| - \|-v\|\| for F-T = +-v, v from 10 to 250 mV, in each of 30 mismatch samples | mV | ss_cold | 30 | 0.904 | 0.488 | 0.328 | 2.13 | missed on the schematic |
 | Difference stage output common mode against VDD/3, in each of 30 mismatch samples (block budget) | mV | ff_hot | 30 | 6.91 | 4.46 | 1.85 | 17.8 | met on the schematic |
 | Difference stage output common mode against VDD/3, in each of 30 mismatch samples (block budget) | mV | ss_cold | 30 | 6.11 | 4.68 | 0.112 | 15.3 | met on the schematic |
-| Residual comparator offset sigma after auto-zero, 30 mismatch samples | mV | ff_hot | 30 | -0.3 | 2.64 | -7.88 | 3.62 | missed on the schematic |
-| Residual comparator offset sigma after auto-zero, 30 mismatch samples | mV | ss_cold | 30 | -0.983 | 0.727 | -2.62 | 0.125 | missed on the schematic |
-| Wrong decisions for changes in \|F-T\| of 3 mV at the channel input, in each of 30 mismatch samples |  | - | 0 | not run | | | | not run |
+| Residual comparator offset sigma after auto-zero, 30 mismatch samples | mV | ff_hot | 30 | -0.425 | 2.4 | -6.62 | 4.12 | missed on the schematic |
+| Residual comparator offset sigma after auto-zero, 30 mismatch samples | mV | ss_cold | 30 | -0.958 | 0.714 | -2.38 | 0.125 | missed on the schematic |
+| Wrong decisions for changes in \|F-T\| of 3 mV at the channel input, in each of 30 mismatch samples |  | ff_hot | 30 | 1.47 | 2.43 | 0 | 6 | missed on the schematic |
+| Wrong decisions for changes in \|F-T\| of 3 mV at the channel input, in each of 30 mismatch samples |  | ss_cold | 30 | 0 | 0 | 0 | 0 | missed on the schematic |
+| Wrong decisions for changes in \|F-T\| of 3 mV at the channel input, in each of 30 mismatch samples |  | tt | 30 | 0.2 | 1.1 | 0 | 6 | missed on the schematic |
 | Read nodes with nothing held: rd_a - rd_b at the strobe, in each of 30 mismatch samples | mV | tt | 30 | 1.13 | 0.283 | 0.508 | 1.55 | met on the schematic |
 <!-- end mismatch -->
 
-In these runs the comparator was extracted (it is absent from the schematics that signoff's summary
-of each run lists); its verdicts read "on the schematic" because the rows named no cell then
-(benches/mismatch.toml names it now). The rectifier's symmetry exceeds 2 mV in one of its 60
-samples (2.13 mV, ss_cold sample 24). The decision's 30-sample runs at 3 mV were not made on the
-present circuit: a decision run takes about 2 minutes with eight at a time, and they did not fit
-beside the CI run of the same day. comp_offset's
-spread at ff_hot (sigma 2.64 mV, samples from -7.88 to +3.62 mV) is three and a half times that at
-ss_cold and is not understood: the decision bench at ff_hot decided every 6 mV case of 29 samples
-on the same comparator (Design failures, "comp_offset spreads 2.6 mV at ff_hot").
+In these runs the comparator was extracted. The rectifier's symmetry exceeds 2 mV in one of its
+60 samples (2.13 mV, ss_cold sample 24, at 250 mV; it holds when the bench is tightened, Design
+failures). At 3 mV the decision is right in every sample at ss_cold, wrong in one sample of 30 at
+tt (sample 12) and in nine of 30 at ff_hot (samples 5, 8, 9, 12, 14, 16, 17, 27, 29); the
+specification's 3 mV row is a stretch row on the nominal sample, met at every corner in CI. The
+misses at ff_hot follow the comparator's own residual offset there: comp_offset, with its latch
+now resolved after each strobe, reads sigma 2.40 mV at ff_hot against 0.71 mV at ss_cold, because
+the preamp pair runs near triode at ff_hot and passes the latch's offset with a gain of 0.82
+(Design failures, "comp_offset spreads 2.6 mV at ff_hot"). Every 6 mV case of the same 30 samples
+is decided right at every corner (decision_6mv, in CI).
+
+## Misses and open items
+
+Each item below stands in signoff/pending, which CI prints, with its figures and the run that made
+them.
+
+| item | figure | where it is recorded |
+|---|---|---|
+| non-overlap between switch drives that share a node | least gap 0.31 ns at tt, 0.60 ns at ss_cold, 0.21 ns at ff_hot against the plan's 1 ns; the swap pair 0.04 to 0.15 ns when the sign turns; no overlap | One decision frame; Design failures, "Non-overlap gaps under the planned 1 ns" |
+| CI's CPU budget of 240 core-minutes | see the README's CPU table for the last CI run | Design failures, "A decision run takes three minutes in CI" |
+| difference stage headroom at two crossings | 46.5 and 43.9 mV at ss, 125 C, 1.62 V and 40.8 mV at ss, -40 C with passives low, against the 50 mV budget | Crossings; Design failures, Difference stage and rectifier |
+| difference stage current | 75 uA at tt against its 60 uA budget | Blocks |
+| comparator residual offset at ff_hot | sigma 2.40 mV over 30 samples (0.86 mV at tt, where the stretch row's 1 mV is met); the preamp pair runs near triode at ff_hot | Mismatch; Design failures, "comp_offset spreads 2.6 mV at ff_hot" |
+| rectifier symmetry in one mismatch sample | 2.13 mV at ss_cold, sample 24, at 250 mV (the row is met at every corner on the nominal sample) | Mismatch; Design failures, "One mismatch sample of the rectifier at 2.13 mV" |
+| decision at 3 mV over 30 mismatch samples | wrong in one sample at tt and nine at ff_hot (the stretch row, on the nominal sample, is met) | Mismatch |
+| the architecture's comparator offset budget | sigma at most 0.3 mV planned; 0.86 mV at tt | Mismatch |
+
+Not run: signoff's timing check of kind block on the search logic (the flow's own timing stands in),
+the flow's LVS, supply ramps slower than 10 us, and the crossings on the power-up bench.
 
 ## Area
 
