@@ -82,7 +82,7 @@ Figures of CI run of 2026-12-21 on commit 900133e, from `signoff run signoff/com
 
 ## Use
 
-Nevtrim needs the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator (for ngspice's
+Nevtrim needs the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Magic (the comparator's layout), Verilator (for ngspice's
 d_cosim through `vlnggen`), Icarus Verilog, OpenROAD-flow-scripts with its platform sky130hd in
 `$FLOW_HOME` (with OpenROAD, KLayout, and Yosys with read_slang built in on the PATH), GNU make and
 Python 3 with the packages in
