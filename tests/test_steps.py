@@ -40,3 +40,15 @@ def test_bad_folder_name_fails(tmp_path):
     write(tmp_path, "tt_sample_3", "wrong = 0\nmin_change_mv = 6\nmargin_mv = 3\n")
     with pytest.raises(ValueError):
         steps.runs(tmp_path)
+
+
+def test_calibration_plot_reads_only_settled_codes():
+    import numpy
+    import plots
+    vdd = 1.8
+    # code 16 -> 15: bit 4 falls before bits 0 to 3 rise; the middle point is unsettled
+    wave = {f"code{bit}": numpy.array([0.0, 0.9, vdd]) for bit in range(4)}
+    wave["code4"] = numpy.array([vdd, 0.0, 0.0])
+    mask, code = plots.settled_code(wave, vdd)
+    assert list(mask) == [True, False, True]
+    assert code[0] == 16 and code[2] == 15

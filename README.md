@@ -34,7 +34,7 @@ of the specification come first, then the project's own rows for the block budge
 parts not built yet are listed in `signoff/pending`, which CI prints.
 
 <!-- begin results -->
-Figures of CI run of 2026-12-21 on commit 900133e, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
+Figures of CI run of 2026-12-21 on commit d859ca8, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
@@ -43,21 +43,23 @@ Figures of CI run of 2026-12-21 on commit 900133e, from `signoff run signoff/nev
 | Rectifier symmetry \|\|+v\| - \|-v\|\| for F-T = +-v, v from 10 to 250 mV, referred to the channel input (schematic) | at most 2 | 0.90932 | mV | ss_cold | met on the schematic |
 | Phase margin of the comparator's auto-zero follower loop (extracted) | at least 55 | 85.919 | deg | ss_cold | met on the schematic |
 | Bias generator start-up: from the supply at 90% to the bias current at half its typical value, for supply ramps of 0.1 and 100 us | at most 5 | 0.16789 | us | ss_cold ramp_us=0.1 | met on the schematic |
-| Residual comparator offset sigma after auto-zero, 30 mismatch samples (extracted) | at most 1 | 0.90592 | mV | tt, sigma of 30 samples | met on the schematic (stretch) |
+| Residual comparator offset sigma after auto-zero, 30 mismatch samples (extracted) | at most 1 | 0.85953 | mV | tt, sigma of 30 samples | met on the schematic (stretch) |
 | Final code within 1 LSB of the code that minimises \|F-T\|, +37 mV sensor offset, typical corner | at most 1 | 0 |  | tt offset_mv=37 | met on the schematic |
 | Final code within 1 LSB of the code that minimises \|F-T\|, sensor offsets -100, +37, +100 mV | at most 1 | 1 |  | tt offset_mv=-100 | met on the schematic |
 | Decisions taken until the search ends, sensor offsets -100, +37, +100 mV | at most 24 | 16 |  | ss_cold offset_mv=-100 | met on the schematic |
 | Average supply current during calibration, from the transient, typical corner | at most 200 | 143.61 | uA | tt offset_mv=37 | met on the schematic |
 | Lowest input of either comparator at its auto-zero end and at its strobe, over the calibration | at least 0.45 | 0.46695 | V | ss_cold offset_mv=100 | met on the schematic |
 | Highest input of either comparator at its auto-zero end and at its strobe, over the calibration | at most 0.75 | 0.71587 | V | ff_hot offset_mv=100 | met on the schematic |
-| Model start-ups that end within 1 LSB of the code that minimises \|F-T\|, of 1000 with offsets uniform over +-120 mV; parameters from block runs at the same corner | at least 99 |  | % |  | not measured |
-| Model decision threshold against the transistors', worst absolute difference near the null and near 100 mV | at most 1 |  | mV |  | not measured |
-| Failures of the self-checking search bench around the model | at most 0 |  |  |  | not measured |
-| Output bits unknown after reset, in Icarus | at most 0 |  |  |  | not measured |
-| Worst setup slack of the routed search logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
-| Worst hold slack of the routed search logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
-| Violations left by the detailed router | at most 0 |  |  |  | not measured |
+| Model start-ups that end within 1 LSB of the code that minimises \|F-T\|, of 1000 with offsets uniform over +-120 mV; parameters from block runs at the same corner | at least 99 | 100 | % | tt | met on the schematic |
+| Model decision threshold against the transistors', worst absolute difference near the null and near 100 mV | at most 1 | 0.3937 | mV | tt | met on the schematic |
+| Failures of the self-checking search bench around the model | at most 0 | 0 |  | tt | met |
+| Output bits unknown after reset, in Icarus | at most 0 | 0 |  | tt | met |
+| Worst setup slack of the routed search logic at the slow and fast corners, 5% derate | at least 0 | 2.36 | ns | tt | met |
+| Worst hold slack of the routed search logic at the slow and fast corners, 5% derate | at least 0 | 0.239 | ns | tt | met |
+| Violations left by the detailed router | at most 0 | 0 |  | tt | met |
 | Decision cases near +-100 mV whose sgn_b, while Cb tracks, is not the sign of the "before" F - T | at most 0 | 0 |  | tt step_mv=3 | met on the schematic |
+| Wrong decisions of the first calibration after a 1 us supply ramp from 0 V, start 12 us after the supply's 90% point, changes of 6 mV in \|F-T\| | at most 0 | 0 |  | tt ramp_us=1 wait_us=12 | met on the schematic |
+| Settling after a 1 us supply ramp from 0 V, from the supply's 90% point: vcm, vr and the difference stage's output common mode to 2 mV (against the 12 us start wait) | at most 12 | 7.8385 | us | ss_cold ramp_us=1 wait_us=12 | met on the schematic |
 | Spans where two switch drives that share a node are both on, drives from kit flip-flops | at most 0 | 0 |  | tt | met on the schematic |
 | Time a switch drive is on outside its half-phases (a fall may lag by 2 ns) | at most 0 | 0 | ns | tt | met on the schematic |
 | Difference stage gain error \|G - 1\| over +-130 mV (block budget) | at most 10 | 5.43 | % | ff_hot | met on the schematic |
@@ -72,7 +74,7 @@ The drawn comparator on its own (signoff/comparator.toml: DRC, LVS and extractio
 the auto-zero loop's phase margin, its own residual offset, and the planted layout fault):
 
 <!-- begin comparator -->
-Figures of CI run of 2026-12-21 on commit 900133e, from `signoff run signoff/comparator.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
+Figures of CI run of 2026-12-21 on commit d859ca8, from `signoff run signoff/comparator.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
@@ -158,29 +160,36 @@ ten at the three corners (about an hour on one core); its record is in doc/failu
 ## CPU time
 
 <!-- begin cpu -->
-CPU time of each bench in CI run of 2026-12-21 on commit 900133e: the wall time of each single-threaded ngspice run, summed over the bench's runs. The whole `.ci/run` took 32.6 minutes and 245 core-minutes (user and system time of all its processes).
+CPU time of each bench in CI run of 2026-12-21 on commit d859ca8: the wall time of each single-threaded ngspice run, summed over the bench's runs. The whole `.ci/run` took 35.5 minutes and 251 core-minutes (user and system time of all its processes).
 
 | bench | runs | core-minutes | mean run (s) | longest run (s) |
 |---|---|---|---|---|
-| decision | 93 | 174.3 | 112 | 146 |
-| comp_offset | 30 | 26.5 | 53 | 76 |
-| search | 9 | 23.6 | 158 | 234 |
-| rectifier | 3 | 9.3 | 186 | 208 |
-| phases | 3 | 6.3 | 126 | 128 |
-| dac | 3 | 1.8 | 36 | 40 |
-| comp_alone (comparator alone) | 3 | 1.2 | 23 | 28 |
-| az_loop (comparator alone) | 3 | 0.4 | 7 | 9 |
-| diffstage | 3 | 0.3 | 6 | 8 |
-| az_loop | 3 | 0.2 | 3 | 3 |
+| decision | 93 | 153.7 | 99 | 140 |
+| comp_offset | 30 | 30.9 | 62 | 86 |
+| search | 9 | 25.8 | 172 | 238 |
+| rectifier | 3 | 9.9 | 199 | 215 |
+| phases | 3 | 6.1 | 122 | 126 |
+| powerup | 3 | 5.2 | 104 | 111 |
+| model | 3 | 4.1 | 81 | 95 |
+| flow | 1 | 3.7 | 221 | 221 |
+| agreement | 1 | 3.0 | 178 | 178 |
+| dac | 3 | 1.8 | 37 | 39 |
+| comp_alone (comparator alone) | 3 | 1.2 | 25 | 29 |
+| az_loop (comparator alone) | 3 | 0.4 | 8 | 11 |
+| diffstage | 3 | 0.2 | 4 | 6 |
+| az_loop | 3 | 0.1 | 2 | 2 |
 | startup | 6 | 0.1 | 1 | 2 |
+| logic | 1 | 0.0 | 1 | 1 |
 <!-- end cpu -->
 
 The tables above are written by `doc/results.py` from the output folder of a CI run. That run,
-`bash .ci/run` on a fresh clone of commit 900133e with an empty HOME, printed real 32m38s and user
-243m42s (sys 1m27s) from `time`. The
-project's budgets are 90 s for one decision run and 5 minutes for one search run on one core, and
-240 core-minutes for the whole of CI. On this machine a single-threaded ngspice run takes about
-twice as long when all eight cores are busy as when it runs alone (a decision run at tt on commit
-cab1973: 75 s alone, 123 to 130 s with four at once beside other work), and CI runs
-eight at a time, so its core-minutes count that slowdown too. Whether CI is within its budget
-stands in signoff/pending (decision_bench_cpu), with the attempts recorded in the design failures.
+`bash .ci/run` on a fresh clone of commit d859ca8 with an empty HOME on eight cores, printed real
+35m32s, user 249m32s and sys 1m44s from `time`: 251 core-minutes, 11 over CI's budget of 240, which
+stays in signoff/pending (decision_bench_cpu) with its attempts in the design failures. Both
+configurations ended in SIGNOFF PASS: every row of signoff/nevtrim.toml was met and its three
+planted faults were caught (140 s), as was the comparator configuration's layout fault. The
+project's budgets are 90 s for one decision run and 5 minutes for one search run on one core. A
+decision run took 99 s on average there with eight at a time; at tt, sample 1, on commit e3f5dc0's
+circuit, one took 72 s alone with a 5 us operating point and 78 s beside five other runs with a
+10 us one. On this machine a single-threaded ngspice run slows down when every core is busy, and
+CI's core-minutes count that too.

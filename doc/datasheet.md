@@ -82,6 +82,15 @@ at ss_cold and 0.21 ns at ff_hot, and between the swap drives 0.04 to 0.15 ns in
 sign turns (phases bench, commit 40e0ad2): under the plan's 1 ns ("Design failures", "Non-overlap
 gaps under the planned 1 ns" and "Swap drives 0.04 to 0.15 ns apart when the sign turns").
 
+## A calibration
+
+The search bench at tt with a sensor offset of +37 mV (CI run of 2026-12-21 on commit d859ca8): the
+first step up makes |F-T| worse and is reverted, the search then steps down one code a frame, and
+it ends at code 11 (F - T = -3.3 mV, code error 0) after the second reversal, seven decisions in all. The spikes on
+F - T are the swap switches' charge kicked back into the sensor's 1 kOhm at each hand-over.
+
+![a calibration at tt](calibration_tt.png)
+
 ## Search logic
 
 The search logic is checked in Icarus by two benches, run together as signoff's command bench
@@ -244,7 +253,7 @@ the other pins along the bottom, and the power straps over the rows. The flow pl
 ## Figures
 
 <!-- begin figures -->
-Figures of CI run of 2026-12-21 on commit 900133e, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
+Figures of CI run of 2026-12-21 on commit d859ca8, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
@@ -253,21 +262,23 @@ Figures of CI run of 2026-12-21 on commit 900133e, from `signoff run signoff/nev
 | Rectifier symmetry \|\|+v\| - \|-v\|\| for F-T = +-v, v from 10 to 250 mV, referred to the channel input (schematic) | at most 2 | 0.90932 | mV | ss_cold | met on the schematic |
 | Phase margin of the comparator's auto-zero follower loop (extracted) | at least 55 | 85.919 | deg | ss_cold | met on the schematic |
 | Bias generator start-up: from the supply at 90% to the bias current at half its typical value, for supply ramps of 0.1 and 100 us | at most 5 | 0.16789 | us | ss_cold ramp_us=0.1 | met on the schematic |
-| Residual comparator offset sigma after auto-zero, 30 mismatch samples (extracted) | at most 1 | 0.90592 | mV | tt, sigma of 30 samples | met on the schematic (stretch) |
+| Residual comparator offset sigma after auto-zero, 30 mismatch samples (extracted) | at most 1 | 0.85953 | mV | tt, sigma of 30 samples | met on the schematic (stretch) |
 | Final code within 1 LSB of the code that minimises \|F-T\|, +37 mV sensor offset, typical corner | at most 1 | 0 |  | tt offset_mv=37 | met on the schematic |
 | Final code within 1 LSB of the code that minimises \|F-T\|, sensor offsets -100, +37, +100 mV | at most 1 | 1 |  | tt offset_mv=-100 | met on the schematic |
 | Decisions taken until the search ends, sensor offsets -100, +37, +100 mV | at most 24 | 16 |  | ss_cold offset_mv=-100 | met on the schematic |
 | Average supply current during calibration, from the transient, typical corner | at most 200 | 143.61 | uA | tt offset_mv=37 | met on the schematic |
 | Lowest input of either comparator at its auto-zero end and at its strobe, over the calibration | at least 0.45 | 0.46695 | V | ss_cold offset_mv=100 | met on the schematic |
 | Highest input of either comparator at its auto-zero end and at its strobe, over the calibration | at most 0.75 | 0.71587 | V | ff_hot offset_mv=100 | met on the schematic |
-| Model start-ups that end within 1 LSB of the code that minimises \|F-T\|, of 1000 with offsets uniform over +-120 mV; parameters from block runs at the same corner | at least 99 |  | % |  | not measured |
-| Model decision threshold against the transistors', worst absolute difference near the null and near 100 mV | at most 1 |  | mV |  | not measured |
-| Failures of the self-checking search bench around the model | at most 0 |  |  |  | not measured |
-| Output bits unknown after reset, in Icarus | at most 0 |  |  |  | not measured |
-| Worst setup slack of the routed search logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
-| Worst hold slack of the routed search logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
-| Violations left by the detailed router | at most 0 |  |  |  | not measured |
+| Model start-ups that end within 1 LSB of the code that minimises \|F-T\|, of 1000 with offsets uniform over +-120 mV; parameters from block runs at the same corner | at least 99 | 100 | % | tt | met on the schematic |
+| Model decision threshold against the transistors', worst absolute difference near the null and near 100 mV | at most 1 | 0.3937 | mV | tt | met on the schematic |
+| Failures of the self-checking search bench around the model | at most 0 | 0 |  | tt | met |
+| Output bits unknown after reset, in Icarus | at most 0 | 0 |  | tt | met |
+| Worst setup slack of the routed search logic at the slow and fast corners, 5% derate | at least 0 | 2.36 | ns | tt | met |
+| Worst hold slack of the routed search logic at the slow and fast corners, 5% derate | at least 0 | 0.239 | ns | tt | met |
+| Violations left by the detailed router | at most 0 | 0 |  | tt | met |
 | Decision cases near +-100 mV whose sgn_b, while Cb tracks, is not the sign of the "before" F - T | at most 0 | 0 |  | tt step_mv=3 | met on the schematic |
+| Wrong decisions of the first calibration after a 1 us supply ramp from 0 V, start 12 us after the supply's 90% point, changes of 6 mV in \|F-T\| | at most 0 | 0 |  | tt ramp_us=1 wait_us=12 | met on the schematic |
+| Settling after a 1 us supply ramp from 0 V, from the supply's 90% point: vcm, vr and the difference stage's output common mode to 2 mV (against the 12 us start wait) | at most 12 | 7.8385 | us | ss_cold ramp_us=1 wait_us=12 | met on the schematic |
 | Spans where two switch drives that share a node are both on, drives from kit flip-flops | at most 0 | 0 |  | tt | met on the schematic |
 | Time a switch drive is on outside its half-phases (a fall may lag by 2 ns) | at most 0 | 0 | ns | tt | met on the schematic |
 | Difference stage gain error \|G - 1\| over +-130 mV (block budget) | at most 10 | 5.43 | % | ff_hot | met on the schematic |
@@ -282,7 +293,7 @@ The drawn comparator on its own (signoff/comparator.toml: DRC, LVS and extractio
 the auto-zero loop's phase margin, its own residual offset, and the planted layout fault):
 
 <!-- begin comparator -->
-Figures of CI run of 2026-12-21 on commit 900133e, from `signoff run signoff/comparator.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
+Figures of CI run of 2026-12-21 on commit d859ca8, from `signoff run signoff/comparator.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
@@ -411,7 +422,7 @@ them.
 | item | figure | where it is recorded |
 |---|---|---|
 | non-overlap between switch drives that share a node | least gap 0.31 ns at tt, 0.60 ns at ss_cold, 0.21 ns at ff_hot against the plan's 1 ns; the swap pair 0.04 to 0.15 ns when the sign turns; no overlap | One decision frame; Design failures, "Non-overlap gaps under the planned 1 ns" |
-| CI's CPU budget of 240 core-minutes | see the README's CPU table for the last CI run | Design failures, "A decision run takes three minutes in CI" |
+| CI's CPU budget of 240 core-minutes | 251 core-minutes in the CI run of 2026-12-21 on commit d859ca8 (README, CPU time) | Design failures, "A decision run takes three minutes in CI" |
 | difference stage headroom at two crossings | 46.5 and 43.9 mV at ss, 125 C, 1.62 V and 40.8 mV at ss, -40 C with passives low, against the 50 mV budget | Crossings; Design failures, Difference stage and rectifier |
 | difference stage current | 75 uA at tt against its 60 uA budget | Blocks |
 | comparator residual offset at ff_hot | sigma 2.40 mV over 30 samples (0.86 mV at tt, where the stretch row's 1 mV is met); the preamp pair runs near triode at ff_hot | Mismatch; Design failures, "comp_offset spreads 2.6 mV at ff_hot" |

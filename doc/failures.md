@@ -473,7 +473,10 @@ e3f5dc0 with that change) solved their operating points, 10 through a second one
 every case: least margin at 6 mV 3.13 mV at tt, 3.24 mV at ss_cold and 2.85 mV at ff_hot (3.15,
 3.29 and 2.93 mV over 20 us in CI), and every 3 mV case of the nominal samples right. Which sample
 needs a second operating point, and whether it solves, still depends on the floating nodes; CI
-shows it on every run.
+shows it on every run. In the CI run of 2026-12-21 on commit d859ca8 a decision run took 99 s on average
+with eight at a time (112 s on commit 900133e) and the decision bench 154 core-minutes (174); the
+whole CI took 251 core-minutes with the model, agreement, flow and power-up benches that came since
+(16 core-minutes together), still over the 240.
 
 **Crossing cases decided with a turned 1 mV sign at ss_cold.** In the nominal sample at ss_cold
 the two crossing cases whose "before" value is 1 mV held rd_a - rd_b of 7.2 and 7.7 mV, against
@@ -766,45 +769,45 @@ part grew from -0.79 to -1.82 mV: its lean toward "worse" comes mostly from the 
 the schematic of commit 55e3682.
 
 <!-- begin threshold -->
-Written by doc/threshold.py from the CI run of 2026-12-21 on commit 900133e, tt, 30 mismatch samples. Read path: theta from the decision bench's held differences in the cases near +-100 mV (6 mV steps). Whole: comp_offset's threshold (0.125 mV resolution), which adds the decision comparator's own residual offset.
+Written by doc/threshold.py from the CI run of 2026-12-21 on commit d859ca8, tt, 30 mismatch samples. Read path: theta from the decision bench's held differences in the cases near +-100 mV (6 mV steps). Whole: comp_offset's threshold (0.125 mV resolution), which adds the decision comparator's own residual offset.
 
 | | read path (mV) | whole (mV) | whole - read path (mV) |
 |---|---|---|---|
-| mean | -1.82 | -1.18 | +0.64 |
-| sigma | +0.31 | +0.91 | +0.88 |
+| mean | -1.81 | -1.18 | +0.64 |
+| sigma | +0.30 | +0.86 | +0.85 |
 
 | sample | read path (mV) | whole (mV) | difference (mV) |
 |---|---|---|---|
-| 1 | -1.66 | -0.375 | +1.28 |
-| 2 | -2.27 | -1.375 | +0.89 |
-| 3 | -1.83 | -1.375 | +0.45 |
-| 4 | -1.79 | -2.375 | -0.58 |
-| 5 | -1.21 | -2.125 | -0.92 |
-| 6 | -1.84 | -1.625 | +0.21 |
-| 7 | -1.95 | -1.125 | +0.83 |
-| 8 | -2.23 | -1.875 | +0.35 |
-| 9 | -1.76 | -0.375 | +1.39 |
-| 10 | -2.07 | -0.875 | +1.19 |
-| 11 | -2.09 | -0.875 | +1.22 |
-| 12 | -2.05 | -3.125 | -1.07 |
+| 1 | -1.69 | -0.375 | +1.31 |
+| 2 | -2.26 | -1.375 | +0.88 |
+| 3 | -1.82 | -1.375 | +0.45 |
+| 4 | -1.76 | -2.375 | -0.61 |
+| 5 | -1.27 | -2.125 | -0.86 |
+| 6 | -1.94 | -1.625 | +0.31 |
+| 7 | -1.90 | -1.375 | +0.52 |
+| 8 | -2.24 | -1.875 | +0.36 |
+| 9 | -1.75 | -0.625 | +1.13 |
+| 10 | -2.06 | -0.875 | +1.19 |
+| 11 | -2.08 | -0.875 | +1.21 |
+| 12 | -2.06 | -2.625 | -0.56 |
 | 13 | -1.40 | -2.125 | -0.72 |
-| 14 | -1.75 | +0.125 | +1.87 |
-| 15 | -1.32 | -0.625 | +0.69 |
-| 16 | -2.24 | -3.125 | -0.89 |
-| 17 | -1.29 | -0.375 | +0.92 |
-| 18 | -1.97 | -0.625 | +1.34 |
-| 19 | -1.98 | -0.875 | +1.11 |
-| 20 | -1.93 | -1.375 | +0.56 |
-| 21 | -2.11 | -1.375 | +0.73 |
+| 14 | -1.71 | -0.125 | +1.58 |
+| 15 | -1.31 | -0.875 | +0.43 |
+| 16 | -2.19 | -2.875 | -0.68 |
+| 17 | -1.27 | -0.375 | +0.89 |
+| 18 | -1.91 | -0.375 | +1.54 |
+| 19 | -1.89 | -0.875 | +1.02 |
+| 20 | -1.94 | -1.375 | +0.57 |
+| 21 | -2.10 | -1.375 | +0.72 |
 | 22 | -1.74 | +0.125 | +1.86 |
-| 23 | -1.77 | -1.125 | +0.64 |
-| 24 | -2.13 | -0.375 | +1.76 |
-| 25 | -1.14 | -0.625 | +0.51 |
-| 26 | -1.89 | -1.125 | +0.76 |
-| 27 | -1.78 | -2.875 | -1.09 |
-| 28 | -1.97 | -0.625 | +1.34 |
-| 29 | -1.41 | +0.125 | +1.54 |
-| 30 | -1.99 | -0.875 | +1.11 |
+| 23 | -1.80 | -0.875 | +0.93 |
+| 24 | -2.15 | -0.375 | +1.77 |
+| 25 | -1.16 | -0.625 | +0.54 |
+| 26 | -1.90 | -1.125 | +0.78 |
+| 27 | -1.74 | -3.125 | -1.38 |
+| 28 | -2.00 | -0.625 | +1.38 |
+| 29 | -1.43 | +0.125 | +1.55 |
+| 30 | -1.96 | -0.875 | +1.09 |
 <!-- end threshold -->
 
 ## Search logic flow
