@@ -132,7 +132,9 @@ transistors' at tt. Longer records run through the model outside CI:
     make model-sweep
 
 runs offsets from -140 to +140 mV at three corners and three supplies and writes the datasheet's
-model table and doc/model_yield.png. The planted fault tests/faults/read_cap_mismatch.patch (Ca's
+model table and doc/model_yield.png. `make steps` runs the decision bench's nominal sample at
+step sizes from 1 to 8 mV at three corners and writes the datasheet's margin table and
+doc/margin_steps.png; `make mismatch` and `make crossings` write the mismatch and crossing tables. The planted fault tests/faults/read_cap_mismatch.patch (Ca's
 read-node capacitor drawn four times too large) must fail model_yield.
 
 The whole landing check, as CI runs it: `bash .ci/run`.
