@@ -333,6 +333,23 @@ of this target (schematic comparator, the phase drivers of two delay cells a han
 tt with "timestep too small" at an internal node of a kit and2b_1 cell; the present drivers hold
 no and2b_1, and all six runs finished.
 
+Record of `make convergence` on commit 5908bfb (the same circuit, the decision bench's operating
+point over 8 us; run 2026-12-21 beside one other worker):
+
+| corner | settings | cases 1 to 8 | theta (mV) | largest change |
+|---|---|---|---|---|
+| tt | CI | 6.97 3.54 5.36 6.69 6.98 3.56 5.40 6.77 | -1.950 | |
+| tt | tightened | 6.95 3.56 5.41 6.66 6.84 3.63 5.43 6.76 | -1.890 | 0.13 mV (case 5); theta 0.059 mV |
+| ss_cold | CI | 6.50 3.68 5.64 6.05 6.35 3.87 7.43 7.79 | -1.557 | |
+| ss_cold | tightened | 6.56 3.64 5.73 6.08 6.38 3.80 7.41 7.85 | -1.618 | 0.09 mV (case 3); theta 0.061 mV |
+| ff_hot | CI | 6.38 3.93 5.81 6.44 6.35 3.92 5.97 6.47 | -1.421 | |
+| ff_hot | tightened | 6.08 4.00 6.06 6.33 6.33 3.89 5.97 6.45 | -1.334 | 0.30 mV (case 1); theta 0.087 mV |
+
+The threshold still moves by less than 0.1 mV at every corner. One case now moves by more than
+0.2 mV: case 1 at ff_hot, the first decision after the sign frame, by 0.30 mV; the tightened run
+at ff_hot itself gave 6.43 mV there over a 20 us operating point, so that case carries some of
+the state that the operating point leaves on floating nodes. Every run decided every case right.
+
 **Operating points with the kit cells at mid-rail.** Under the converged settings one decision run
 at ss_cold (sample 17) called five of eight cases wrong, with a stage offset of -15.6 mV, and one
 comp_offset run at tt (sample 20) never changed its decision, with vr at 0.91 V instead of
