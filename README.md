@@ -29,9 +29,12 @@ Every circuit figure below is from a CI run. The comparator is drawn (layout/com
 by `make layout`) and every bench that holds it simulates its layout extracted with capacitance;
 the other blocks are schematics. signoff's status reads "on the schematic" wherever a bench holds
 a block that is not drawn, as every bench of the whole circuit does, comparator included; the
-comparator's own configuration, whose benches hold only the drawn comparator, reads "met". The rows
-of the specification come first, then the project's own rows for the block budgets. Misses and
-parts not built yet are listed in `signoff/pending`, which CI prints.
+comparator's own configuration, whose benches hold only the drawn comparator, reads "met". The model,
+logic and flow rows come from Python, Icarus and OpenROAD, and read "met". The rows of the
+specification come first, then the project's own rows for the start-up, the phases and the block
+budgets. In the CI run below every row is met; the misses beyond these rows (budgets, mismatch
+beyond the locked rows, CPU) are listed in `signoff/pending`, which CI prints, and in the
+datasheet's "Misses and open items".
 
 <!-- begin results -->
 Figures of CI run of 2026-12-21 on commit d859ca8, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.

@@ -252,6 +252,12 @@ the other pins along the bottom, and the power straps over the rows. The flow pl
 
 ## Figures
 
+Every row of signoff/nevtrim.toml, from the last CI run: the specification's rows first, then the
+project's own. The source of each figure is in its row: extracted where the comparator is held
+(every bench of the decision core; signoff reads "on the schematic" because the other blocks are
+schematics), the model for model_yield, the RTL in Icarus for the logic rows, and the routed
+sky130hd layout for the flow rows.
+
 <!-- begin figures -->
 Figures of CI run of 2026-12-21 on commit d859ca8, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
 
