@@ -734,6 +734,73 @@ the drains, a preamp gain of 1.8 and -3.125 mV at ff_hot. It needs the loads red
 comparator's rows, comp_offset at every corner and the decision bench rerun; open in
 signoff/pending.
 
+Trial of the fix: lvt diode loads (commit a6f3351). PL1 and PL2 are nfet_01v8_lvt, W = 1 um,
+L = 6 um, in place of nfet_01v8 0.42/4; every other device is as it was. The preamp's gain is
+gm_in/gm_load and the pair's headroom is pts less the loads' vgs, so for the same headroom a
+lower threshold leaves more of vgs as overdrive, which lowers the load's gm. The kit's lvt nfet is
+binned, and 1/6 is the least W/L that its bins allow (4 to 6 um long only at 1 um wide or more,
+0.42 um wide only up to 1 um long): the most gain that a lvt diode gives, and 6 um2 of gate
+against 1.68 um2 for matching. DC operating points of the preamp alone (tail mirror, pair and loads on the kit's
+binned models, ib 5, 3.58 and 7.59 uA as from the bias block, both inputs at 0.3 VDD + 11 mV; a
+deck run by hand, not kept) give the pair's source-drain voltage pts - p1 and the gain
+d(p2 - p1)/d(out):
+
+| loads | tt | ss_cold | ff_hot | ff, 125 C, 1.62 V |
+|---|---|---|---|---|
+| nfet_01v8 0.42/4 (before) | 0.30 V, 2.44 | 0.35 V, 2.53 | 0.18 V, 1.59 | 0.09 V, 0.49 |
+| nfet_01v8_lvt 1/6 (taken) | 0.49 V, 1.95 | 0.56 V, 1.89 | 0.37 V, 2.04 | 0.23 V, 1.59 |
+| nfet_01v8_lvt 1/5 | 0.51 V, 1.79 | 0.58 V, 1.74 | 0.41 V, 1.89 | 0.26 V, 1.60 |
+| nfet_01v8_lvt 1/4 | 0.54 V, 1.61 | 0.60 V, 1.58 | 0.45 V, 1.70 | 0.30 V, 1.52 |
+| nfet_01v8_lvt 1/2 | 0.61 V, 1.16 | 0.64 V, 1.16 | 0.55 V, 1.19 | 0.40 V, 1.13 |
+
+The pair's vdsat is 0.19 V at the two fast corners, so 1/6 keeps it out of triode at ff, 125 C,
+1.62 V with 40 mV to spare, where the old loads left it 0.15 V inside. The price is gain at tt and
+ss_cold, about 1.9 against 2.5: there the latch's offset reaches the input about 1.3 times larger.
+In the layout the two loads come from the kit's lvt nfet generator, centred 3.6 um either side
+of the axis, so that their drains, the drops to p1's and p2's lower tracks and strb_b's riser
+between them stay where they were; their sources come within 0.3 um of the ring's sides.
+
+Runs on commit a6f3351, extracted comparator, `signoff sim` with one run folder each:
+
+| bench | corner | samples | before | with lvt loads |
+|---|---|---|---|---|
+| comp_alone (mV) | tt, ss_cold, ff_hot | nominal | +0.219, +0.156, +0.156 (commit a6d8e80) | +0.156, +0.219, +0.094 |
+| az_loop, least phase margin (deg) | every corner | nominal | 85.05 at ss_cold (CI run on commit d859ca8) | 85.11 at ss_cold (90.02 at tt, 92.37 at ff_hot) |
+| comp_offset, sigma (mean; least, greatest) | ff_hot | 30 | 2.40 mV (-0.43; -6.625, +4.125), commit 87f1b8d | 1.74 mV (-0.31; -4.625, +3.125) |
+| comp_offset | tt | 30 | 0.86 mV (-1.18; -3.125, +0.125), CI run on commit d859ca8 | 0.89 mV (-1.10; -3.625, +0.625) |
+| comp_offset | ss_cold | 30 | 0.71 mV (-0.96; -2.375, +0.125), commit 87f1b8d | 0.95 mV (-0.84; -3.125, +1.375) |
+| decision, step_mv = 6: wrong, margin_mv | tt, ss_cold, ff_hot | nominal | 0, 3.54 / 0, 3.68 / 0, 3.92 (`make steps` on commit 82b0156) | 0, 3.56 / 0, 3.67 / 0, 3.80 |
+| decision, step_mv = 3: wrong, margin_mv | ff_hot | nominal | 0, 1.31 (the same run) | 0, 1.21 |
+| decision, step_mv = 3: wrong (the bench's deck run by hand with each sample's seed) | ff_hot | samples 5, 8, 12, 16, 27 | wrong in each (`make mismatch`, commit fd53c96) | 0 in each; margin_mv 2.23, 0.70, 1.02, 0.79, 2.16 |
+| decision, step_mv = 3: samples with a wrong case | ff_hot | 30 | 9 (`make mismatch`, commit fd53c96) | 3: samples 3, 10 and 18, with 3, 6 and 3 of eight wrong |
+| decision, step_mv = 6: wrong, least margin_mv | ff_hot | 30 | 0 in 29 samples, 2.86 mV, sample 20 without a value (commit a6d8e80) | 0 in all 30, 2.90 mV (sample 2) |
+
+The first two rows come from `signoff run signoff/comparator.toml`, which passed whole (DRC, LVS,
+extraction, both rows and the planted LVS fault). In sample 12 at ff_hot (comp_offset's deck of
+that run, rerun by hand with pts, p1, p2, out and inn saved), pts sat 0.33 to 0.35 V above p1 and
+p2 1 ns before each of the seven strobes, against 0.13 V in the diagnosis above, and p1 - p2
+followed out - inn with a slope of -1.99 over frames 3 to 7, against a gain of 0.82 there. The
+sample read -1.375 mV.
+
+A sample number does not name the same circuit before and after. The loads' new device type moved
+them in the extracted netlist (PL2 from the 35th device to the 16th, PL1 from the 57th to the
+35th), so every device between takes another mismatch draw: the 30 thresholds at tt correlate
+with the old ones by -0.02. The five samples at 3 mV above are therefore five other circuits
+than the five that failed, and the comparison is between the spreads. The three samples that
+fail at 3 mV now are comp_offset's three below -2.8 mV at ff_hot (3, 10 and 18). The spread now
+follows the sample across corners (sample 10 reads -3.625, -3.125 and -4.625 mV at tt, ss_cold and ff_hot,
+sample 28 +0.625, +1.375 and +2.875 mV), as a fixed offset scaled by each corner's gains would.
+
+CPU: comp_offset 51 s a run at ff_hot, 43 s at tt and 57 s at ss_cold (user time over 30 runs,
+four at a time); a decision run 87 s at ff_hot (62 runs, four at a time).
+
+It helps at ff_hot and costs a little elsewhere. At ff_hot comp_offset's sigma falls from 2.40 to
+1.74 mV, still above the stretch row's 1 mV, and the 3 mV decision fails in 3 samples of 30 in
+place of 9. At ss_cold the sigma grows from 0.71 to 0.95 mV, about the ratio of the preamp gains
+there (2.53 against 1.89), and at tt it stays near 0.9 mV, within the row. The 6 mV row holds at
+ff_hot in all 30 samples. Not run on this layout: the decision bench over 30 samples at tt and
+ss_cold (both rows), comp_offset at ff, 125 C, 1.62 V, and the whole configuration.
+
 **Read nodes above vr with nothing held.** With F = T the read nodes sit above vr once read, by
 5.0 (rd_b) and 6.4 mV (rd_a) at tt, 2.1 and 3.3 mV at ss_cold and 10.2 and 11.0 mV at ff_hot
 (read_offset bench, nominal sample, extracted comparator, commit 937ef4b), while Cb's plates
