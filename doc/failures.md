@@ -800,6 +800,8 @@ place of 9. At ss_cold the sigma grows from 0.71 to 0.95 mV, about the ratio of 
 there (2.53 against 1.89), and at tt it stays near 0.9 mV, within the row. The 6 mV row holds at
 ff_hot in all 30 samples. Not run on this layout: the decision bench over 30 samples at tt and
 ss_cold (both rows), comp_offset at ff, 125 C, 1.62 V, and the whole configuration.
+Not taken yet: the design keeps the nfet_01v8 loads until the runs named above, and the whole
+configuration in CI, have been made on the lvt loads.
 
 **Read nodes above vr with nothing held.** With F = T the read nodes sit above vr once read, by
 5.0 (rd_b) and 6.4 mV (rd_a) at tt, 2.1 and 3.3 mV at ss_cold and 10.2 and 11.0 mV at ff_hot
