@@ -774,6 +774,7 @@ Runs on commit a6f3351, extracted comparator, `signoff sim` with one run folder 
 | decision, step_mv = 3: wrong (the bench's deck run by hand with each sample's seed) | ff_hot | samples 5, 8, 12, 16, 27 | wrong in each (`make mismatch`, commit fd53c96) | 0 in each; margin_mv 2.23, 0.70, 1.02, 0.79, 2.16 |
 | decision, step_mv = 3: samples with a wrong case | ff_hot | 30 | 9 (`make mismatch`, commit fd53c96) | 3: samples 3, 10 and 18, with 3, 6 and 3 of eight wrong |
 | decision, step_mv = 6: wrong, least margin_mv | ff_hot | 30 | 0 in 29 samples, 2.86 mV, sample 20 without a value (commit a6d8e80) | 0 in all 30, 2.90 mV (sample 2) |
+| decision, step_mv = 6: wrong, least margin_mv | ss_cold | 30 | 0 in all 30 (CI run on commit d859ca8) | 0 in all 30, 3.27 mV (sample 11) |
 
 The first two rows come from `signoff run signoff/comparator.toml`, which passed whole (DRC, LVS,
 extraction, both rows and the planted LVS fault). In sample 12 at ff_hot (comp_offset's deck of
@@ -792,14 +793,15 @@ follows the sample across corners (sample 10 reads -3.625, -3.125 and -4.625 mV 
 sample 28 +0.625, +1.375 and +2.875 mV), as a fixed offset scaled by each corner's gains would.
 
 CPU: comp_offset 51 s a run at ff_hot, 43 s at tt and 57 s at ss_cold (user time over 30 runs,
-four at a time); a decision run 87 s at ff_hot (62 runs, four at a time).
+four at a time); a decision run 87 s at ff_hot (62 runs) and 84 s at ss_cold (31 runs), four at a time.
 
 It helps at ff_hot and costs a little elsewhere. At ff_hot comp_offset's sigma falls from 2.40 to
 1.74 mV, still above the stretch row's 1 mV, and the 3 mV decision fails in 3 samples of 30 in
 place of 9. At ss_cold the sigma grows from 0.71 to 0.95 mV, about the ratio of the preamp gains
 there (2.53 against 1.89), and at tt it stays near 0.9 mV, within the row. The 6 mV row holds at
-ff_hot in all 30 samples. Not run on this layout: the decision bench over 30 samples at tt and
-ss_cold (both rows), comp_offset at ff, 125 C, 1.62 V, and the whole configuration.
+ff_hot and ss_cold in all 30 samples. Not run on this layout: the decision bench over 30 samples
+at tt (both rows) and at 3 mV at ss_cold, comp_offset at ff, 125 C, 1.62 V, and the whole
+configuration.
 Not taken yet: the design keeps the nfet_01v8 loads until the runs named above, and the whole
 configuration in CI, have been made on the lvt loads.
 
