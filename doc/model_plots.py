@@ -18,9 +18,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from nevtrim.report import log_figure, write_block  # noqa: E402
+from nevtrim.report import log_figure, table_and_plot  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIGURES = ["yield_pct", "range_yield_pct", "worst_error", "decisions_max", "calibration_us"]
 
 
@@ -81,12 +80,7 @@ def plot(found, target, run):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: model_plots.py MODEL_SWEEP_FOLDER 'RUN'")
-    folder, run = pathlib.Path(sys.argv[1]), sys.argv[2]
-    found = runs(folder)
-    write_block(ROOT / "doc" / "datasheet.md", "model_sweep", table(found, run))
-    plot(found, ROOT / "doc" / "model_yield.png", run)
+    table_and_plot(sys.argv, "usage: model_plots.py MODEL_SWEEP_FOLDER 'RUN'", "model_sweep", "model_yield.png", runs, table, plot)
 
 
 if __name__ == "__main__":

@@ -19,9 +19,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from nevtrim.report import log_figure, write_block  # noqa: E402
+from nevtrim.report import log_figure, table_and_plot  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIGURES = ["wrong", "min_change_mv", "margin_mv"]
 
 
@@ -73,12 +72,7 @@ def plot(found, target, run):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: steps.py STEPS_FOLDER 'RUN'")
-    folder, run = pathlib.Path(sys.argv[1]), sys.argv[2]
-    found = runs(folder)
-    write_block(ROOT / "doc" / "datasheet.md", "steps", table(found, run))
-    plot(found, ROOT / "doc" / "margin_steps.png", run)
+    table_and_plot(sys.argv, "usage: steps.py STEPS_FOLDER 'RUN'", "steps", "margin_steps.png", runs, table, plot)
 
 
 if __name__ == "__main__":

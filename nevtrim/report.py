@@ -3,6 +3,7 @@
 import csv
 import io
 import pathlib
+import sys
 import re
 
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -186,3 +187,17 @@ def write_block(path, name, body):
     """Replace block `name` of the document at `path` with `body` (replace_block), in place."""
     path = pathlib.Path(path)
     path.write_text(replace_block(path.read_text(), name, body))
+
+
+def table_and_plot(argv, usage, block, image, read_runs, table, plot):
+    """The main() of a doc script: read the run folder, write the datasheet block and the plot.
+
+    argv is [script, FOLDER, RUN]; the block goes into doc/datasheet.md and the plot into doc/image.
+    """
+    if len(argv) != 3:
+        sys.exit(usage)
+    folder, run = pathlib.Path(argv[1]), argv[2]
+    found = read_runs(folder)
+    doc = pathlib.Path(__file__).resolve().parents[1] / "doc"
+    write_block(doc / "datasheet.md", block, table(found, run))
+    plot(found, doc / image, run)
