@@ -37,7 +37,7 @@ beyond the locked rows, CPU) are listed in `signoff/pending`, which CI prints, a
 datasheet's "Misses and open items".
 
 <!-- begin results -->
-Figures of CI run of 2026-12-21 on commit d859ca8, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
+Figures of CI run of 2026-12-21 on commit 0d51a29, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The drawn comparator on its own (signoff/comparator.toml: DRC, LVS and extractio
 the auto-zero loop's phase margin, its own residual offset, and the planted layout fault):
 
 <!-- begin comparator -->
-Figures of CI run of 2026-12-21 on commit d859ca8, from `signoff run signoff/comparator.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
+Figures of CI run of 2026-12-21 on commit 0d51a29, from `signoff run signoff/comparator.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
@@ -165,36 +165,35 @@ ten at the three corners (about an hour on one core); its record is in doc/failu
 ## CPU time
 
 <!-- begin cpu -->
-CPU time of each bench in CI run of 2026-12-21 on commit d859ca8: the wall time of each single-threaded ngspice run, summed over the bench's runs. The whole `.ci/run` took 35.5 minutes and 251 core-minutes (user and system time of all its processes).
+CPU time of each bench in CI run of 2026-12-21 on commit 0d51a29: the wall time of each single-threaded ngspice run, summed over the bench's runs. The whole `.ci/run` took 33.0 minutes and 230 core-minutes (user and system time of all its processes).
 
 | bench | runs | core-minutes | mean run (s) | longest run (s) |
 |---|---|---|---|---|
-| decision | 93 | 153.7 | 99 | 140 |
-| comp_offset | 30 | 30.9 | 62 | 86 |
-| search | 9 | 25.8 | 172 | 238 |
-| rectifier | 3 | 9.9 | 199 | 215 |
-| phases | 3 | 6.1 | 122 | 126 |
-| powerup | 3 | 5.2 | 104 | 111 |
-| model | 3 | 4.1 | 81 | 95 |
-| flow | 1 | 3.7 | 221 | 221 |
-| agreement | 1 | 3.0 | 178 | 178 |
-| dac | 3 | 1.8 | 37 | 39 |
-| comp_alone (comparator alone) | 3 | 1.2 | 25 | 29 |
-| az_loop (comparator alone) | 3 | 0.4 | 8 | 11 |
+| decision | 93 | 138.9 | 90 | 137 |
+| comp_offset | 30 | 27.4 | 55 | 77 |
+| search | 9 | 24.5 | 163 | 215 |
+| rectifier | 3 | 9.2 | 183 | 201 |
+| phases | 3 | 5.9 | 118 | 138 |
+| powerup | 3 | 5.1 | 103 | 144 |
+| flow | 1 | 4.0 | 238 | 238 |
+| model | 3 | 3.3 | 65 | 74 |
+| agreement | 1 | 2.7 | 159 | 159 |
+| dac | 3 | 2.0 | 39 | 52 |
+| comp_alone (comparator alone) | 3 | 1.1 | 22 | 25 |
+| az_loop (comparator alone) | 3 | 0.5 | 9 | 10 |
 | diffstage | 3 | 0.2 | 4 | 6 |
-| az_loop | 3 | 0.1 | 2 | 2 |
 | startup | 6 | 0.1 | 1 | 2 |
+| az_loop | 3 | 0.1 | 2 | 2 |
 | logic | 1 | 0.0 | 1 | 1 |
 <!-- end cpu -->
 
 The tables above are written by `doc/results.py` from the output folder of a CI run. That run,
-`bash .ci/run` on a fresh clone of commit d859ca8 with an empty HOME on eight cores, printed real
-35m32s, user 249m32s and sys 1m44s from `time`: 251 core-minutes, 11 over CI's budget of 240, which
-stays in signoff/pending (decision_bench_cpu) with its attempts in the design failures. Both
+`bash .ci/run` on a fresh clone of commit 0d51a29 with an empty HOME on eight cores, printed real
+33m01s, user 228m09s and sys 1m43s from `time`: 230 core-minutes, within CI's budget of 240. Both
 configurations ended in SIGNOFF PASS: every row of signoff/nevtrim.toml was met and its three
-planted faults were caught (140 s), as was the comparator configuration's layout fault. The
-project's budgets are 90 s for one decision run and 5 minutes for one search run on one core. A
-decision run took 99 s on average there with eight at a time; at tt, sample 1, on commit e3f5dc0's
-circuit, one took 72 s alone with a 5 us operating point and 78 s beside five other runs with a
-10 us one. On this machine a single-threaded ngspice run slows down when every core is busy, and
-CI's core-minutes count that too.
+planted faults were caught, as was the comparator configuration's layout fault. The run before it,
+on commit d859ca8 with the same benches, took 35m32s and 251 core-minutes (user 249m32s): on this
+machine a single-threaded ngspice run slows down when every core is busy, by a varying amount, and
+CI's core-minutes count that too, so the margin under 240 is small. The project's budgets are 90 s
+for one decision run and 5 minutes for one search run on one core; a decision run took 90 s on
+average in the run above with eight at a time (99 s in the one before).

@@ -259,7 +259,7 @@ schematics), the model for model_yield, the RTL in Icarus for the logic rows, an
 sky130hd layout for the flow rows.
 
 <!-- begin figures -->
-Figures of CI run of 2026-12-21 on commit d859ca8, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
+Figures of CI run of 2026-12-21 on commit 0d51a29, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
@@ -299,7 +299,7 @@ The drawn comparator on its own (signoff/comparator.toml: DRC, LVS and extractio
 the auto-zero loop's phase margin, its own residual offset, and the planted layout fault):
 
 <!-- begin comparator -->
-Figures of CI run of 2026-12-21 on commit d859ca8, from `signoff run signoff/comparator.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
+Figures of CI run of 2026-12-21 on commit 0d51a29, from `signoff run signoff/comparator.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
@@ -428,7 +428,6 @@ them.
 | item | figure | where it is recorded |
 |---|---|---|
 | non-overlap between switch drives that share a node | least gap 0.31 ns at tt, 0.60 ns at ss_cold, 0.21 ns at ff_hot against the plan's 1 ns; the swap pair 0.04 to 0.15 ns when the sign turns; no overlap | One decision frame; Design failures, "Non-overlap gaps under the planned 1 ns" |
-| CI's CPU budget of 240 core-minutes | 251 core-minutes in the CI run of 2026-12-21 on commit d859ca8 (README, CPU time) | Design failures, "A decision run takes three minutes in CI" |
 | difference stage headroom at two crossings | 46.5 and 43.9 mV at ss, 125 C, 1.62 V and 40.8 mV at ss, -40 C with passives low, against the 50 mV budget | Crossings; Design failures, Difference stage and rectifier |
 | difference stage current | 75 uA at tt against its 60 uA budget | Blocks |
 | comparator residual offset at ff_hot | sigma 2.40 mV over 30 samples (0.86 mV at tt, where the stretch row's 1 mV is met); the preamp pair runs near triode at ff_hot | Mismatch; Design failures, "comp_offset spreads 2.6 mV at ff_hot" |

@@ -493,7 +493,9 @@ needs a second operating point, and whether it solves, still depends on the floa
 shows it on every run. In the CI run of 2026-12-21 on commit d859ca8 a decision run took 99 s on average
 with eight at a time (112 s on commit 900133e) and the decision bench 154 core-minutes (174); the
 whole CI took 251 core-minutes with the model, agreement, flow and power-up benches that came since
-(16 core-minutes together), still over the 240.
+(16 core-minutes together), still over the 240. The next CI run, on commit 0d51a29 with the same benches, took 230
+core-minutes (a decision run 90 s on average), within the 240; the two runs differ by the
+machine's load, so the margin is small.
 
 **Crossing cases decided with a turned 1 mV sign at ss_cold.** In the nominal sample at ss_cold
 the two crossing cases whose "before" value is 1 mV held rd_a - rd_b of 7.2 and 7.7 mV, against
@@ -857,7 +859,7 @@ part grew from -0.79 to -1.82 mV: its lean toward "worse" comes mostly from the 
 the schematic of commit 55e3682.
 
 <!-- begin threshold -->
-Written by doc/threshold.py from the CI run of 2026-12-21 on commit d859ca8, tt, 30 mismatch samples. Read path: theta from the decision bench's held differences in the cases near +-100 mV (6 mV steps). Whole: comp_offset's threshold (0.125 mV resolution), which adds the decision comparator's own residual offset.
+Written by doc/threshold.py from the CI run of 2026-12-21 on commit 0d51a29, tt, 30 mismatch samples. Read path: theta from the decision bench's held differences in the cases near +-100 mV (6 mV steps). Whole: comp_offset's threshold (0.125 mV resolution), which adds the decision comparator's own residual offset.
 
 | | read path (mV) | whole (mV) | whole - read path (mV) |
 |---|---|---|---|
