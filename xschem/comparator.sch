@@ -221,33 +221,33 @@ C {lab_pin.sym} 1420 1000 0 0 {name=l136 lab=inn}
 C {lab_pin.sym} 1460 970 0 1 {name=l137 lab=pts}
 C {lab_pin.sym} 1460 1000 0 1 {name=l138 lab=vdd}
 T {preamp pair, matched to PI1} 1480 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=PL1 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1000 0 0 {name=PL1 W=0.42 L=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 1 {name=l139 lab=p1}
 C {lab_pin.sym} 1780 1000 0 0 {name=l140 lab=p1}
 C {lab_pin.sym} 1820 1030 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 1820 1000 0 1 {name=l142 lab=vss}
-T {long diode load, low gm: preamp gain near 4} 1840 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=PL2 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {lvt diode load beside the cross-coupled pair: headroom at ff, 125 C, 1.62 V} 1840 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=PL2 W=0.42 L=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l143 lab=p2}
 C {lab_pin.sym} -20 1200 0 0 {name=l144 lab=p2}
 C {lab_pin.sym} 20 1230 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l146 lab=vss}
-T {long diode load} 40 1240 0 0 0.2 0.2 {}
+T {diode load} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1200 0 0 {name=LT W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1230 0 1 {name=l147 lab=ts}
 C {lab_pin.sym} 340 1200 0 0 {name=l148 lab=strb_b}
 C {lab_pin.sym} 380 1170 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 380 1200 0 1 {name=l150 lab=vdd}
 T {weak latch tail: slow first phase, small kick} 400 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1200 0 0 {name=LI1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1200 0 0 {name=LI1 W=3 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 1230 0 1 {name=l151 lab=x1}
-C {lab_pin.sym} 700 1200 0 0 {name=l152 lab=p2}
+C {lab_pin.sym} 700 1200 0 0 {name=l152 lab=g2}
 C {lab_pin.sym} 740 1170 0 1 {name=l153 lab=ts}
 C {lab_pin.sym} 740 1200 0 1 {name=l154 lab=vdd}
-T {latch pair, its offset divided by the preamp and ota gains} 760 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1200 0 0 {name=LI2 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {latch pair on the stored nodes; its offset divided by gains near 60 to 290} 760 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1200 0 0 {name=LI2 W=3 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 1230 0 1 {name=l155 lab=x2}
-C {lab_pin.sym} 1060 1200 0 0 {name=l156 lab=p1}
+C {lab_pin.sym} 1060 1200 0 0 {name=l156 lab=g1}
 C {lab_pin.sym} 1100 1170 0 1 {name=l157 lab=ts}
 C {lab_pin.sym} 1100 1200 0 1 {name=l158 lab=vdd}
 T {latch pair} 1120 1240 0 0 0.2 0.2 {}
@@ -371,3 +371,47 @@ C {lab_pin.sym} 1780 1800 0 0 {name=l236 lab=q}
 C {lab_pin.sym} 1820 1830 0 1 {name=l237 lab=vss}
 C {lab_pin.sym} 1820 1800 0 1 {name=l238 lab=vss}
 T {nand sr latch} 1840 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=PX1 W=0.42 L=3.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l239 lab=p1}
+C {lab_pin.sym} -20 2000 0 0 {name=l240 lab=p2}
+C {lab_pin.sym} 20 2030 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 20 2000 0 1 {name=l242 lab=vss}
+T {cross-coupled load, 0.75 of the diode: preamp gain 6 to 12} 40 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2000 0 0 {name=PX2 W=0.42 L=3.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 1970 0 1 {name=l243 lab=p2}
+C {lab_pin.sym} 340 2000 0 0 {name=l244 lab=p1}
+C {lab_pin.sym} 380 2030 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 380 2000 0 1 {name=l246 lab=vss}
+T {cross-coupled load} 400 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 2000 0 0 {name=CO1 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 720 1970 0 1 {name=l247 lab=g1}
+C {lab_pin.sym} 720 2030 0 1 {name=l248 lab=p1}
+T {output offset storage: 50 fF against the latch pair's 15 fF} 760 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 2000 0 0 {name=CO2 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1080 1970 0 1 {name=l249 lab=g2}
+C {lab_pin.sym} 1080 2030 0 1 {name=l250 lab=p2}
+T {output offset storage} 1120 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2000 0 0 {name=SG1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 1970 0 1 {name=l251 lab=g1}
+C {lab_pin.sym} 1420 2000 0 0 {name=l252 lab=az}
+C {lab_pin.sym} 1460 2030 0 1 {name=l253 lab=pref}
+C {lab_pin.sym} 1460 2000 0 1 {name=l254 lab=vss}
+T {opens with az, before the az switch} 1480 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2000 0 0 {name=SG2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1970 0 1 {name=l255 lab=g2}
+C {lab_pin.sym} 1780 2000 0 0 {name=l256 lab=az}
+C {lab_pin.sym} 1820 2030 0 1 {name=l257 lab=pref}
+C {lab_pin.sym} 1820 2000 0 1 {name=l258 lab=vss}
+T {storage switch} 1840 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=PR W=0.75 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2230 0 1 {name=l259 lab=pref}
+C {lab_pin.sym} -20 2200 0 0 {name=l260 lab=ib}
+C {lab_pin.sym} 20 2170 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 20 2200 0 1 {name=l262 lab=vdd}
+T {replica of one preamp half at half its current} 40 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2200 0 0 {name=PRD W=0.42 L=2.85 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 2170 0 1 {name=l263 lab=pref}
+C {lab_pin.sym} 340 2200 0 0 {name=l264 lab=pref}
+C {lab_pin.sym} 380 2230 0 1 {name=l265 lab=vss}
+C {lab_pin.sym} 380 2200 0 1 {name=l266 lab=vss}
+T {replica load: pref near p1 and p2 at balance} 400 2240 0 0 0.2 0.2 {}
