@@ -50,6 +50,8 @@ proc via3 {x y} {
     sky130::via3_draw
 }
 proc vstack {x y} {via1 $x $y; via2 $x $y}
+# an m3 landing large enough for its minimum area, under a via2 and via3 stack
+proc m3pad {x y} {rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]}
 
 # m2 from a via1 at (x, y) to an m3 track at yt; a short one is as wide as its pads
 proc stub {x y yt} {
@@ -359,7 +361,16 @@ set bx(PT) 6.2; set bx(MB) 11.4; set bx(MT) 19.0
 dev XPT $plvt $bx(PT) [expr {$ybg + 1.07}] 1.5 2 nf 2 topc 0 botc 1
 dev XMB $plvt $bx(MB) [expr {$ybg + 1.57}] 2.5 2 nf 2 topc 0 botc 1
 dev XMT $plvt $bx(MT) [expr {$ybg + 1.32}] 2 2 nf 4 topc 0 botc 1
-hw m1 $ybg [expr {[tx XPT gb 0] - 0.98}] [expr {[tx XMT gb 3] + 0.98}] 0.23
+# PR, the replica's source, left of PT on the same strap; its drain (pref) goes up to m4
+set bx(PR) 1.8
+dev XPR $plvt $bx(PR) [expr {$ybg + 0.695}] 0.75 2 topc 0 botc 1
+hw m1 $ybg [tx XPR gb] [expr {[tx XMT gb 3] + 0.98}] 0.23
+vw m1 [tx XPR s] [ty XPR s] $yAvdd 0.23
+vstack [tx XPR d] [ty XPR d]
+via3 [tx XPR d] [ty XPR d]
+m3pad [tx XPR d] [ty XPR d]
+vw m4 [tx XPR d] [ty XPR d] 31.6 0.3
+hw m4 31.6 [tx XPR d] 55.4 0.3
 foreach i {0 1} {vw m1 [tx XMB d $i] $ybg [ty XMB d $i] 0.23}
 foreach n {XPT XMB XMT} {
     foreach pt $T($n,s) {vw m1 [lindex $pt 0] [lindex $pt 1] $yAvdd 0.23}
@@ -373,8 +384,8 @@ via1 $xq 20.2
 foreach pt $T(XPT,d) {drop $pt $ypts}
 # pts runs on past PI1b's source to cross p1's two drain drops as it crosses p2's two
 track $ypts [tx XPT d 0] 40.6
-taph n $yAvdd 3.0 25.0
-rect nwell 2.6 26.2 25.4 30.55
+taph n $yAvdd 0.2 25.0
+rect nwell -0.2 26.2 25.4 30.55
 
 ring p $Ax1 $Ay1 $Ax2 $Ay2
 # a vss shield on m3 over the ring's lower side, between the azd and azd3 tracks below it and inn's
@@ -387,17 +398,15 @@ foreach x {15.4 17.0 19.0 21.0 23.0 26.3} {vstack $x $Ay1}
 
 # ---- preamp and latch in a p+ ring right of the OTA, mirrored about xb
 set xb 37.2
-set Bx1 29.8; set Bx2 44.6
-set yPL 11.6
-set yBvss 13.45
-set ybng 15.0
-set ybpg 16.6
-set ybm 15.8
-set yBvdd1 18.45
-set yLI 21.8
+set Bx1 29.8; set Bx2 44.6; set Rx2 58.2
+set yBvss 12.0
+set ybng 13.55
+set ybpg 15.15
+set ybm 14.35
+set yBvdd1 17.0
+set yLI 20.6
 set yPI 26.6
 set yBvdd2 30.0
-set B(p1lo) 12.8
 # o1 and o2 run on two heights, lo beside the latch's vss rail and hi under strb_b's track. Each
 # output runs lo on its own side of xb and hi on the other, and the two cross on the axis, so that
 # o2's tracks are o1's mirrored about xb: with o1 lo and o2 hi all along (and strb_b between
@@ -405,12 +414,13 @@ set B(p1lo) 12.8
 # 4.07 fF, and lost the latch's race against a 5.6 mV held difference at ff_hot (Design failures,
 # Comparator layout). strb_b's track has a gap over the crossing, so that each output's hi track
 # runs under it for the same length.
-set B(lo) 14.1; set B(hi) 14.85; set B(strb_b) 15.6
+set B(lo) 12.65; set B(hi) 13.4; set B(strb_b) 14.15
 # x1 and x2, and p1 and p2, cross on the axis in the same way, each pair on two heights: with
 # p1's track and p2's at two heights all along, p1 and p2 took unequal shares of the latch's
 # nodes, which held most of the comparator's own offset (0.34 mV at tt and ff_hot). A vss shield
 # runs between the p tracks and pts's, which comes in from the left and ran beside p2's only.
-set B(xlo) 19.1; set B(xhi) 19.8; set B(ts) 20.5
+set B(xlo) 17.65; set B(xhi) 18.35; set B(ts) 19.05
+set B(glo) 21.8; set B(ghi) 22.45
 set B(plo) 23.1; set B(phi) 23.8; set B(pshield) 24.5
 # x1 (LI1's outer drains, LP1, LR3) runs hi left of xb and lo right of it, x2 the other way; p1 (PI1's
 # outer drains, PL1, LI2's gates) runs lo left and hi right, p2 the other way
@@ -424,6 +434,8 @@ proc xy {net x} {
         x2 {return [expr {$left ? $B(xlo) : $B(xhi)}]}
         p1 {return [expr {$left ? $B(plo) : $B(phi)}]}
         p2 {return [expr {$left ? $B(phi) : $B(plo)}]}
+        g1 {return [expr {$left ? $B(glo) : $B(ghi)}]}
+        g2 {return [expr {$left ? $B(ghi) : $B(glo)}]}
     }
 }
 # a pair's crossing on the axis: the first net steps on m3 from its left height to its right one,
@@ -465,32 +477,33 @@ drop [t XPI1b s] $ypts
 track $B(out) 28.5 [tx XPI1b gt]
 track $B(inn) 29.3 $xb
 
-# latch input pair under it, same pattern: LI1 outer (gate p2), LI2 inner (gate p1); its inner
-# drains too are two diffusions, here 1.6 um apart, so that their drops to x2 clear LT's drain
-# riser on the axis
+# latch input pair under it, same pattern: LI1 outer (gate g2), LI2 inner (gate g1), on the stored
+# nodes; its inner drains too are two diffusions, here 1.6 um apart, so that their drops to x2
+# clear LT's drain riser on the axis
 set dli 0.8
-dev XLI1a $plvt [expr {$xb - 0.96 - $dli}] $yLI 1 0.35 topc 1 botc 0
-dev XLI2a $plvt [expr {$xb - 0.32 - $dli}] $yLI 1 0.35 topc 1 botc 0 flip 1
-dev XLI2b $plvt [expr {$xb + 0.32 + $dli}] $yLI 1 0.35 topc 1 botc 0
-dev XLI1b $plvt [expr {$xb + 0.96 + $dli}] $yLI 1 0.35 topc 1 botc 0 flip 1
+set pli 0.79
+dev XLI1a $plvt [expr {$xb - 1.5 * $pli - $dli}] $yLI 1.5 0.5 topc 1 botc 0
+dev XLI2a $plvt [expr {$xb - 0.5 * $pli - $dli}] $yLI 1.5 0.5 topc 1 botc 0 flip 1
+dev XLI2b $plvt [expr {$xb + 0.5 * $pli + $dli}] $yLI 1.5 0.5 topc 1 botc 0
+dev XLI1b $plvt [expr {$xb + 1.5 * $pli + $dli}] $yLI 1.5 0.5 topc 1 botc 0 flip 1
 hw m1 [ty XLI2a gt] [tx XLI2a gt] [tx XLI2b gt] 0.23
-foreach n {XLI1a XLI1b} {drop [t $n gt] [xy p2 [tx $n gt]] h}
-# LI2's gate strap rises to p1 at two points 0.7 um either side of the axis, clear of the crossing
-foreach dx {-0.7 0.7} {
+foreach n {XLI1a XLI1b} {drop [t $n gt] [xy g2 [tx $n gt]] h}
+# LI2's gate strap rises to g1 at two points 1 um either side of the axis, clear of the crossing
+foreach dx {-1.0 1.0} {
     set x [expr {$xb + $dx}]
-    drop [list $x [ty XLI2a gt]] [xy p1 $x] h
+    drop [list $x [ty XLI2a gt]] [xy g1 $x] h
 }
 drop [t XLI1b d] [xy x1 [tx XLI1b d]]
 foreach n {XLI2a XLI2b} {drop [t $n d] [xy x2 [tx $n d]]}
 drop [t XLI1a s] $B(ts)
 drop [t XLI1b s] $B(ts)
-# p1's track starts at its riser on the left side of the ring, p2's ends at its riser on the right;
-# each runs on the other side to the mirror image of that end's last drop
-cross p2 p1 [tx XPI1a d] 43.9 30.5 [tx XPI1b d]
+# p1's and p2's tracks, and g1's and g2's, cross on the axis and run on into the storage bay
+# right of the latch; p1 starts as far left of the axis as p2 runs right of it inside the ring
+cross p2 p1 [tx XPI1a d] 53.3 30.5 54.1
+cross g2 g1 [tx XLI1a gt] 48.8 [expr {$xb - 1.6}] 48.2
 # the shield over the p tracks, tied to the ring at both ends
 track $B(pshield) $Bx1 $Bx2
 vstack $Bx1 $B(pshield)
-vstack $Bx2 $B(pshield)
 
 # regeneration columns at pitch 1.4: LT on the axis, then LP/LN, LR1/LR2, S1/S2, LR3/LR4
 for {set i -4} {$i <= 4} {incr i} {set bc($i) [expr {$xb + 1.4 * $i}]}
@@ -566,20 +579,100 @@ track $B(strb_b) [expr {$bc(-4) - 0.3}] $xsl
 track $B(strb_b) $xsr [expr {$bc(4) + 0.3}]
 cross x1 x2 [tx XLR3 d] [tx XLI1b d] [tx XLI1a d] [tx XLR4 d]
 
-# preamp loads at the bottom, long diodes with drains facing the axis; p1 and p2 come
-# down risers at the two sides of the ring
-dev XPL1 $nfet [expr {$xb - 2.6}] $yPL 0.42 4 topc 1 botc 0 flip 1
-dev XPL2 $nfet [expr {$xb + 2.6}] $yPL 0.42 4 topc 1 botc 0
-foreach {n s} {XPL1 1 XPL2 -1} {
-    torail $n $Ay1
-    set xd [tx $n d]
-    rect m1 [expr {$xd - 0.315 * $s}] [ty $n d] [expr {$xd + 0.115 * $s}] [expr {[ty $n gt] + 0.115}]
-    drop [t $n d] $B(p1lo)
+# ---- storage bay right of the latch, inside its ring: the preamp's loads and replica load in two
+# n rows over a vss tap, then CO2 and CO1 (bottom plates p2 and p1 on m3, top plates g2 and g1
+# on m4), the storage switches beside them
+set yN1 11.75; set yNt 12.75; set yN2 13.75
+dev XPX1 $nlvt 48.6 $yN1 0.42 3.35 topc 0 botc 1
+dev XPX2 $nlvt 54.0 $yN1 0.42 3.35 topc 0 botc 1 flip 1
+dev XPL1 $nlvt 47.8 $yN2 0.42 2.5 topc 1 botc 0
+dev XPL2 $nlvt 51.6 $yN2 0.42 2.5 topc 1 botc 0 flip 1
+dev XPRD $nlvt 55.5 $yN2 0.42 2.85 topc 1 botc 0
+taph p $yNt 45.9 [expr {$Rx2 + 0.145}]
+foreach n {XPX1 XPX2 XPL1 XPL2 XPRD} {vw m1 [tx $n s] [ty $n s] $yNt 0.23}
+# diodes: gate pad to drain on m1
+foreach n {XPL1 XPL2 XPRD} {
+    vw m1 [tx $n d] [ty $n d] [ty $n gt] 0.23
+    hw m1 [ty $n gt] [tx $n d] [tx $n gt] 0.23
 }
-track $B(p1lo) 30.5 [tx XPL1 d]
-track $B(p1lo) [tx XPL2 d] 43.9
-riser 30.5 $B(p1lo) [xy p1 30.5]
-riser 43.9 $B(p1lo) [xy p2 43.9]
+# p1 down the bay's left edge, p2 down between the caps' plates and the switches
+set xp1 [tx XPL1 d]
+set xp2 53.3
+via2 $xp1 $B(phi)
+vw m2 $xp1 10.3 $B(phi)
+via2 $xp2 $B(plo)
+vw m2 $xp2 10.95 $B(plo)
+via1 [tx XPL1 d] $yN2
+via1 [tx XPX1 d] $yN1
+hw m2 $yN1 $xp1 [tx XPX1 d] 0.32
+via1 [tx XPL2 d] $yN2
+hw m2 $yN2 [tx XPL2 d] $xp2 0.32
+via1 [tx XPX2 d] $yN1
+hw m2 $yN1 $xp2 [tx XPX2 d] 0.32
+# the cross-coupled gates on m3 under the rows: PX1's from p2, PX2's from p1
+via1 [tx XPX1 gb] [ty XPX1 gb] h
+vw m2 [tx XPX1 gb] [ty XPX1 gb] 10.95
+via2 [tx XPX1 gb] 10.95
+via2 $xp2 10.95
+hw m3 10.95 [tx XPX1 gb] $xp2 0.3
+via1 [tx XPX2 gb] [ty XPX2 gb] h
+vw m2 [tx XPX2 gb] [ty XPX2 gb] 10.3
+via2 [tx XPX2 gb] 10.3
+via2 $xp1 10.3
+hw m3 10.3 $xp1 [tx XPX2 gb] 0.3
+
+set xco 50.8; set yco2 17.6; set yco1 27.85
+foreach {name y} [list co2 $yco2 co1 $yco1] {
+    load cap_$name
+    set p [sky130::${capm}_defaults]
+    dict set p w 5
+    dict set p l 5
+    sky130::${capm}_draw $p
+    load $top
+    box values 0 0 0 0
+    getcell cap_$name child 0 0 parent [f $xco]um [f $y]um
+}
+# bottom plates: p1 steps up into CO1's, p2 down into CO2's
+vw m3 54.1 $B(phi) [expr {$yco1 - 2.6}] 0.34
+vw m3 $xp2 $B(plo) [expr {$yco2 + 2.6}] 0.34
+# top plates: g1 up into CO1's m4, g2 down into CO2's
+via3 48.2 $B(ghi)
+vw m4 48.2 $B(ghi) [expr {$yco1 - 2.1}] 0.3
+via3 48.8 $B(glo)
+vw m4 48.8 $B(glo) [expr {$yco2 + 2.1}] 0.3
+
+# storage switches, source (pref) west, drain (g) east; g comes on m4 round the bottom plates'
+# m4 strips, az on m2 from the east to the gate pads above
+set xsg 56.3
+set ysg2 [expr {$yco2 + 3.8}]
+set ysg1 [expr {$yco1 - 3.2}]
+dev XSG2 $nfet $xsg $ysg2 0.42 0.15 topc 1 botc 0 flip 1
+dev XSG1 $nfet $xsg $ysg1 0.42 0.15 topc 1 botc 0 flip 1
+foreach {n y0} [list XSG2 [expr {$yco2 + 2.1}] XSG1 [expr {$yco1 - 2.1}]] {
+    set yd [ty $n d]
+    set yy [expr {$yd - 0.6}]
+    vw m4 50.0 $y0 $yy 0.3
+    hw m4 $yy 50.0 [tx $n d] 0.3
+    via1 [tx $n d] $yd
+    vw m2 [tx $n d] $yd $yy 0.26
+    via2 [tx $n d] $yy
+    via3 [tx $n d] $yy
+    m3pad [tx $n d] $yy
+    set yy $yd
+    via1 [tx $n s] $yy
+    hw m2 $yy 55.4 [tx $n s]
+    via1 [tx $n gt] [ty $n gt] h
+    hw m2 [ty $n gt] [tx $n gt] 58.9
+}
+# pref: the switches' sources, PRD's drain, and up over the rings on m4 to PR in the bias row
+vw m2 55.4 $ysg2 31.6
+via1 [tx XPRD d] $yN2
+vw m2 [tx XPRD d] $yN2 15.0
+hw m2 15.0 [tx XPRD d] 55.4
+vw m2 55.4 15.0 $ysg2
+via2 55.4 31.6
+via3 55.4 31.6
+m3pad 55.4 31.6
 
 # out and inn cross between the rings
 riser 28.5 $U(out) $B(out)
@@ -588,8 +681,8 @@ riser 29.3 $U(inn) $B(inn)
 taph p $yBvss $Bx1 $Bx2 0.45
 taph n $yBvdd1 32.4 42.0
 taph n $yBvdd2 32.4 42.0
-rect nwell 32.2 16.2 42.2 30.35
-ring p $Bx1 $Ay1 $Bx2 $Ay2
+rect nwell 32.2 14.75 42.2 30.35
+ring p $Bx1 $Ay1 $Rx2 $Ay2
 hw m1 12.0 $Ax2 $Bx1 0.48
 
 # ---- bus between the drive rows and the rings, then supplies
@@ -652,6 +745,11 @@ foreach x [list $az_gate $cmp_gate $strb_gate] {
     stub $x $ymid $ypin
     pinpad $x $ypin
 }
+# az also runs under the pads on m3 and up the east side on m2 to the storage switches
+vw m3 $az_gate $ypin -1.6 0.3
+hw m3 -1.6 $az_gate 58.9 0.3
+via2 58.9 -1.6
+vw m2 58.9 -1.6 [ty XSG1 gt]
 foreach n {XSIN XSCN} {
     vw m2 [tx $n d] [ty $n d] $ypin
     pinpad [tx $n d] $ypin
@@ -706,6 +804,9 @@ foreach {net layer x y} [list \
         inn metal3 25.0 $U(inn) \
         out metal3 25.0 $U(out) \
         pts metal3 10.0 $ypts \
+        g1 metal3 46.0 $B(ghi) \
+        g2 metal3 46.0 $B(glo) \
+        pref metal4 20.0 31.6 \
         p1 metal3 33.0 [xy p1 33.0] \
         p2 metal3 41.4 [xy p2 41.4] \
         x1 metal3 33.0 [xy x1 33.0] \
