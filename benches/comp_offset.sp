@@ -137,7 +137,7 @@ while k < 8
   end
   let k = k + 1
 end
-meas tran vaz find v(xdut.vr) at=3124n
+meas tran vaz find v(xdut.vr) at=3074n
 meas tran vst find v(xdut.vr) at=3174n
 let vr_step_mv = 1e3*(vst - vaz)
 if (worse eq 0) or (worse eq 7)

@@ -112,7 +112,7 @@ while i < 8
   let th = t0 + 375e-9
   let tb = t0 + 99e-9
   let ta = t0 + 299e-9
-  let tz = t0 + 299e-9
+  let tz = t0 + 249e-9
   let ts = t0 + 349e-9
   meas tran q find v(q_dec) at=$&tq
   meas tran hv find v(h7) at=$&th

@@ -54,7 +54,7 @@ rtrk_b lo trk_b 1k
 roff lo off 1k
 roff_b hi off_b 1k
 xrect vdd 0 f t inp inn vop vom vr rd_b rd_a sws sws_b swc swc_b off off_b trk trk_b off off_b
-+ off off_b off off_b off off_b off off_b off off_b rectifier
++ off off_b off off_b off off_b off off_b off off_b rdc off off_b off off_b rectifier
 
 * no bypass: with it, Newton stalled at ss_cold and ngspice fell back to transient operating points
 * that had not settled (the stage's supply current read 34 to 71 uA at such sweep points against

@@ -71,12 +71,13 @@ xdut vdd 0 f t h0 h1 h2 h3 h4 h5 h6 h7 sgn_b 0 q_sign q_dec nevtrim_decision
 .tran 0.5n 2025n
 .save v(h0) v(h1) v(h2) v(h4) v(h6) v(clk) v(rst_n) v(vdd) v(sgn_b) v(q_sign) v(xdut.sws) v(xdut.swc) v(xdut.rstb) v(xdut.trkb) v(xdut.rdb)
 + v(xdut.rsta) v(xdut.trka) v(xdut.rda) v(xdut.az_s) v(xdut.cmp_s) v(xdut.az_d) v(xdut.strb_d) v(xdut.rrb) v(xdut.rra)
++ v(xdut.slb) v(xdut.sla) v(xdut.cmp_d)
 
 .control
 optran 0 0 0 10n 10u 0
 run
 
-wrdata phases_drives.txt v(vdd) v(sgn_b) v(q_sign) v(xdut.sws) v(xdut.swc) v(xdut.rstb) v(xdut.trkb) v(xdut.rdb) v(xdut.rsta) v(xdut.trka) v(xdut.rda) v(xdut.az_s) v(xdut.cmp_s) v(xdut.az_d) v(xdut.strb_d) v(xdut.rrb) v(xdut.rra)
+wrdata phases_drives.txt v(vdd) v(sgn_b) v(q_sign) v(xdut.sws) v(xdut.swc) v(xdut.rstb) v(xdut.trkb) v(xdut.rdb) v(xdut.rsta) v(xdut.trka) v(xdut.rda) v(xdut.az_s) v(xdut.cmp_s) v(xdut.az_d) v(xdut.strb_d) v(xdut.rrb) v(xdut.rra) v(xdut.slb) v(xdut.sla) v(xdut.cmp_d)
 wrdata phases_ring.txt v(h0) v(h1) v(h2) v(h4) v(h6) v(clk) v(rst_n)
 .endc
 

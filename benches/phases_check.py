@@ -11,12 +11,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from nevtrim.phases import gaps, on_intervals, outside  # noqa: E402
 
 NAMES = ["vdd", "sgn_b", "q_sign", "sws", "swc", "rstb", "trkb", "rdb", "rsta", "trka", "rda",
-         "az_s", "cmp_s", "az_d", "strb_d", "rrb", "rra"]
-HALVES = {"rstb": [0], "trkb": [1], "rdb": [2, 3, 4, 5, 6, 7], "rsta": [4], "trka": [5], "rda": [6, 7],
-          "az_s": [0, 1, 2], "cmp_s": [3, 4], "az_d": [2, 3, 4, 5], "strb_d": [7], "rrb": [1], "rra": [5]}
+         "az_s", "cmp_s", "az_d", "strb_d", "rrb", "rra", "slb", "sla", "cmp_d"]
+HALVES = {"rstb": [0], "trkb": [1], "rdb": [2, 3, 4, 5, 6], "rsta": [4], "trka": [5], "rda": [6, 7, 0, 1, 2],
+          "az_s": [0, 1, 2], "cmp_s": [3, 4], "az_d": [1, 2, 3, 4], "cmp_d": [5, 6, 7, 0], "strb_d": [7],
+          "rrb": [1], "rra": [5], "slb": [2, 3, 4, 5], "sla": [6, 7, 0, 1]}
 SHARED = [("sws", "swc"), ("rstb", "trkb"), ("rstb", "rdb"), ("trkb", "rdb"), ("rsta", "trka"),
-          ("rsta", "rda"), ("trka", "rda"), ("az_d", "rda"), ("rrb", "rdb"),
-          ("rra", "rda")]
+          ("rsta", "rda"), ("trka", "rda"), ("rrb", "rdb"), ("rra", "rda"), ("slb", "sla"),
+          ("rrb", "slb"), ("rra", "sla")]
 FRAMES = [25e-9 + 400e-9 * k for k in range(6)]
 FIRST, HALF, LAG = 420e-9, 50e-9, 2e-9
 

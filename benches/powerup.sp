@@ -112,7 +112,7 @@ while i < 4
   let t0 = tl + 400e-9*(i + 1)
   let tq = t0 + 395e-9
   let th = t0 + 375e-9
-  let tz = t0 + 299e-9
+  let tz = t0 + 249e-9
   let ts = t0 + 349e-9
   meas tran q find v(q_dec) at=$&tq
   meas tran hv find v(h7) at=$&th

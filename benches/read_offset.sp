@@ -62,16 +62,16 @@ xdut vdd 0 f t h0 h1 h2 h3 h4 h5 h6 h7 vdd 0 q_sign q_dec nevtrim_decision
 .control
 optran 0 0 0 10n 10u 0
 run
-* frame 2 starts at 825 ns: Cb tracks until 924 ns, the comparator's auto-zero ends at 1124 ns,
-* the strobe falls at 1174 ns
-meas tran rb find v(xdut.rd_b) at=1123n
+* frame 2 starts at 825 ns: Cb tracks until 924 ns, the comparator's auto-zero ends at 1074 ns,
+* the strobe rises at 1174 ns
+meas tran rb find v(xdut.rd_b) at=1073n
 meas tran ra find v(xdut.rd_a) at=1173n
-meas tran vrb find v(xdut.vr) at=1123n
+meas tran vrb find v(xdut.vr) at=1073n
 meas tran vra find v(xdut.vr) at=1173n
 meas tran tk find v(xdut.xrect.cbt) at=923n
 meas tran bk find v(xdut.xrect.cbb) at=923n
-meas tran tr find v(xdut.xrect.cbt) at=1123n
-meas tran br find v(xdut.xrect.cbb) at=1123n
+meas tran tr find v(xdut.xrect.cbt) at=1073n
+meas tran br find v(xdut.xrect.cbb) at=1073n
 meas tran sp find v(xdut.vop) at=923n
 meas tran sm find v(xdut.vom) at=923n
 let rdb_mv = 1e3*(rb - vrb)

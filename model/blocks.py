@@ -194,7 +194,7 @@ bswb swb 0 v = {{vdd}} - v(sw)
 vhi hi 0 {{vdd}}
 vlo lo 0 0
 xrect vdd 0 f t inp inn vop vom vr rd_b rd_a sw swb swb sw lo hi hi lo
-+ lo hi hi lo lo hi hi lo lo hi hi lo rectifier
++ lo hi hi lo lo hi hi lo lo hi hi lo rdc hi lo lo hi rectifier
 .option bypass=0
 .control
 dc vd {lo} {hi} {step}
@@ -290,12 +290,12 @@ xdut vdd 0 f t h0 h1 h2 h3 h4 h5 h6 h7 vdd 0 q_sign q_dec nevtrim_decision
 .control
 optran 0 0 0 10n 10u 0
 run
-meas tran rb0 find v(xdut.rd_b) at=723n
+meas tran rb0 find v(xdut.rd_b) at=673n
 meas tran ra0 find v(xdut.rd_a) at=773n
-meas tran vr0 find v(xdut.vr) at=723n
-meas tran rb1 find v(xdut.rd_b) at=1523n
+meas tran vr0 find v(xdut.vr) at=673n
+meas tran rb1 find v(xdut.rd_b) at=1473n
 meas tran ra1 find v(xdut.rd_a) at=1573n
-meas tran vr1 find v(xdut.vr) at=1523n
+meas tran vr1 find v(xdut.vr) at=1473n
 let c_hold = @c.xdut.xrect.xcb.c1[capacitance]
 let c_read = @c.xdut.xrect.xcrdb.c1[capacitance]
 print c_hold c_read

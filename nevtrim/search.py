@@ -71,14 +71,14 @@ def comparator_inputs(time, vop, rd_b, rd_a, launch, done):
     """Each comparator's inputs at its auto-zero end and at its strobe, in every frame.
 
     Sign comparator: vop at the end of ph2 hi (auto-zero) and of ph2 lo (strobe).
-    Decision comparator: rd_b at the end of ph3 (auto-zero), rd_a at the end of ph4 hi (strobe).
+    Decision comparator: rd_b at the end of ph3 hi (auto-zero), rd_a at the end of ph4 hi (strobe).
     Each is read 1 ns before its edge.
     """
     values = []
     frames = round((done - launch) / FRAME)
     for frame in range(frames):
         start = launch + frame * FRAME
-        for wave, half in ((vop, 3), (vop, 4), (rd_b, 6), (rd_a, 7)):
+        for wave, half in ((vop, 3), (vop, 4), (rd_b, 5), (rd_a, 7)):
             values.append(float(numpy.interp(start + half * HALF - 1e-9, time, wave)))
     if not values:
         raise ValueError("no frame between launch and done")

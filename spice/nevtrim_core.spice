@@ -8,13 +8,14 @@
 * after the drive before it has fallen. One delay serves every drive that starts at that edge,
 * five in all. Every transistor here is simulated in each bench of the decision core, so the
 * drivers use the fewest cells that keep this order.
-* cmp stays on through each strobe: opening the input tg then would kick the ota output.
+* cmp_d stays on through each strobe: opening the input tg then would kick the ota output.
 .subckt phases vdd vss h0 h1 h2 h3 h4 h5 h6 h7 sgn_b q_sign sign_frame
 + sws sws_b swc swc_b rstb rstb_b trkb trkb_b rrb rrb_b rdb rdb_b rsta rsta_b trka trka_b rra rra_b
-+ rda rda_b az_s cmp_s az_d strb_d
++ rda rda_b az_s cmp_s az_d strb_d slb slb_b sla sla_b cmp_d
 
 * delayed copies of the h that start a hand-over (h0: Cb reset, h1: Cb track and rd_b reset,
-* h2: Cb read, h5: Ca track and rd_a reset, h6: Ca read), inverted where a nor takes them
+* h2: Cb read, h5: Ca track, rd_a reset and the comparator's compare input, h6: Ca read),
+* inverted where a nor takes them
 xhd0 h0 vss vss vdd vdd hd0 sky130_fd_sc_hd__clkdlybuf4s50_1
 xhd1 h1 vss vss vdd vdd hd1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xhd2 h2 vss vss vdd vdd hd2 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -23,7 +24,6 @@ xhd6 h6 vss vss vdd vdd hd6 sky130_fd_sc_hd__clkdlybuf4s50_1
 xhn0 hd0 vss vss vdd vdd hn0 sky130_fd_sc_hd__inv_1
 xhn1 hd1 vss vss vdd vdd hn1 sky130_fd_sc_hd__inv_1
 xhn5 hd5 vss vss vdd vdd hn5 sky130_fd_sc_hd__inv_1
-xhn6 hd6 vss vss vdd vdd hn6 sky130_fd_sc_hd__inv_1
 xh4n h4 vss vss vdd vdd h4n sky130_fd_sc_hd__inv_1
 
 * swap: sgn_b in ph1, crossed in ph2 hi, straight in ph2 lo, then the new sign. Each hold
@@ -53,18 +53,21 @@ xdcn swc_bd vss vss vdd vdd swc_d sky130_fd_sc_hd__inv_1
 * drives are the same cells into the same loads, so that the charge their switches leave on the
 * held samples is alike: a track drive is a nor3_1 (cb's third input is the sign frame, ca's is
 * tied low) with an inv_2, a read node's reset a nor2_1 with an inv_1. ca's reset follows its
-* read by 150 ns, so it starts undelayed. In the sign frame cb does not track: its orientation
+* read by 50 ns, so it starts undelayed. In the sign frame cb does not track: its orientation
 * is not known yet, and a wrong one would put rd_b 100 mV below vr.
 xrstb h1 hn0 vss vss vdd vdd rstb sky130_fd_sc_hd__nor2_1
 xrrb h2 hn1 vss vss vdd vdd rrb sky130_fd_sc_hd__nor2_1
 xtrkb h2 hn1 sign_frame vss vss vdd vdd trkb sky130_fd_sc_hd__nor3_1
-* rd_b's read, halves 2 to 7: on from hd2, off at the next h0 (and off while the ring idles)
+* reads, mirrored: Cb in halves 2 to 6 from hd2, Ca in halves 6 to 2 from hd6, each with a
+* nor3 and a nor2, so that each read node still holds its capacitor when its comparator
+* switch opens. Ca stays read into the next frame (off while the ring idles).
 xrdbn hd2 h4 h6 vss vss vdd vdd rdbn sky130_fd_sc_hd__nor3_1
-xrdb h0 rdbn vss vss vdd vdd rdb sky130_fd_sc_hd__nor2_1
+xrdb h7 rdbn vss vss vdd vdd rdb sky130_fd_sc_hd__nor2_1
 xrsta h5 h4n vss vss vdd vdd rsta sky130_fd_sc_hd__nor2_1
 xtrka h6 hn5 vss vss vss vdd vdd trka sky130_fd_sc_hd__nor3_1
 xrra h6 hn5 vss vss vdd vdd rra sky130_fd_sc_hd__nor2_1
-xrda h0 hn6 vss vss vdd vdd rda sky130_fd_sc_hd__nor2_1
+xrdan hd6 h0 h2 vss vss vdd vdd rdan sky130_fd_sc_hd__nor3_1
+xrda h3 rdan vss vss vdd vdd rda sky130_fd_sc_hd__nor2_1
 * complements: inv_2 where the tg's pmos gates are 2 x 8 um (track), inv_1 for 2 x 4 um or less
 xirstb rstb vss vss vdd vdd rstb_b sky130_fd_sc_hd__inv_1
 xitrkb trkb vss vss vdd vdd trkb_b sky130_fd_sc_hd__inv_2
@@ -75,13 +78,24 @@ xitrka trka vss vss vdd vdd trka_b sky130_fd_sc_hd__inv_2
 xirra rra vss vss vdd vdd rra_b sky130_fd_sc_hd__inv_1
 xirda rda vss vss vdd vdd rda_b sky130_fd_sc_hd__inv_1
 
-* comparators: sign az in ph1 and ph2 hi, compare in ph2 lo and ph3 hi, strobe at ph3
-* (with rsta); decision az in ph2 and ph3, compare in ph4 (with rda), strobe at its middle.
-* az_d ends on h6 through one gate, before rda starts
+* sign comparator: az in ph1 and ph2 hi, compare in ph2 lo and ph3 hi, strobe at ph3 (with rsta)
 xazs h0 h1 vss vss vdd vdd az_s sky130_fd_sc_hd__or2_1
 xcmps h3 vss vss vdd vdd cmp_s sky130_fd_sc_hd__buf_1
-xazdn h2 h4 vss vss vdd vdd azdn sky130_fd_sc_hd__nor2_1
-xazd h6 azdn vss vss vdd vdd az_d sky130_fd_sc_hd__nor2_1
+
+* decision comparator: both inputs on rdc, which slb joins to rd_b (halves 2 to 5) and sla to
+* rd_a (halves 6 to 1), each through a nor from its read drive's complement, so after its read,
+* and off at the other read node's edge. The comparator's own switches move only while rdc sits
+* on a read node that is no longer needed, which takes up their charge: az_d (halves 1 to 4)
+* starts on rd_a of the frame before and ends on rd_b once its feedback switch has stored it;
+* cmp_d (halves 5 to 0) starts on hd5, after that feedback switch has opened. Strobe at h7.
+xazdn h1 h3 vss vss vdd vdd azdn sky130_fd_sc_hd__nor2_1
+xazd h5 azdn vss vss vdd vdd az_d sky130_fd_sc_hd__nor2_1
+xcmpn hd5 h7 vss vss vdd vdd cmpn sky130_fd_sc_hd__nor2_1
+xcmpd h1 cmpn vss vss vdd vdd cmp_d sky130_fd_sc_hd__nor2_1
+xslb h6 rdb_b vss vss vdd vdd slb sky130_fd_sc_hd__nor2_1
+xsla h2 rda_b vss vss vdd vdd sla sky130_fd_sc_hd__nor2_1
+xislb slb vss vss vdd vdd slb_b sky130_fd_sc_hd__inv_1
+xisla sla vss vss vdd vdd sla_b sky130_fd_sc_hd__inv_1
 xstrbd h0 h7 vss vss vdd vdd strb_d sky130_fd_sc_hd__and2b_1
 .ends phases
 
@@ -90,12 +104,12 @@ xstrbd h0 h7 vss vss vdd vdd strb_d sky130_fd_sc_hd__and2b_1
 xbias vdd vss ib_sgn ib_dec ib_dif vcm vr bias
 xstage vdd vss inp inn vop vom vcm ib_dif diffstage
 xrect vdd vss f t inp inn vop vom vr rd_b rd_a sws sws_b swc swc_b rstb rstb_b trkb trkb_b
-+ rdb rdb_b rrb rrb_b rsta rsta_b trka trka_b rda rda_b rra rra_b rectifier
++ rdb rdb_b rrb rrb_b rsta rsta_b trka trka_b rda rda_b rra rra_b rdc slb slb_b sla sla_b rectifier
 xsign vdd vss vop vop ib_sgn az_s cmp_s rsta q_sign comparator
-xdec vdd vss rd_b rd_a ib_dec az_d rda strb_d q_dec comparator
+xdec vdd vss rdc rdc ib_dec az_d cmp_d strb_d q_dec comparator
 xphases vdd vss h0 h1 h2 h3 h4 h5 h6 h7 sgn_b q_sign sign_frame
 + sws sws_b swc swc_b rstb rstb_b trkb trkb_b rrb rrb_b rdb rdb_b rsta rsta_b trka trka_b rra rra_b
-+ rda rda_b az_s cmp_s az_d strb_d phases
++ rda rda_b az_s cmp_s az_d strb_d slb slb_b sla sla_b cmp_d phases
 
 * wire load estimates between blocks (the rectifier carries those of vop, vom, inp and inn)
 cw_vcm vcm vss 10f

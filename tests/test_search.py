@@ -55,9 +55,9 @@ def test_comparator_inputs_sample_each_edge():
     assert len(values) == 8
     assert values[0] == pytest.approx(0.6 + 149e-9 * 2e3)
     assert values[1] == pytest.approx(0.6 + 199e-9 * 2e3)
-    assert values[2] == pytest.approx(0.5 + 299e-9 * 1e3)
+    assert values[2] == pytest.approx(0.5 + 249e-9 * 1e3)
     assert values[3] == pytest.approx(0.7 - 349e-9 * 1e3)
-    assert values[6] == pytest.approx(0.5 + 699e-9 * 1e3)
+    assert values[6] == pytest.approx(0.5 + 649e-9 * 1e3)
     with pytest.raises(ValueError):
         comparator_inputs(time, vop, rd_b, rd_a, 0.0, 0.0)
 

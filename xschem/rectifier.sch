@@ -719,7 +719,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 1040 1230 0 0 {name=l149 sig_type=std_logic lab=rd_b}
 C {lab_pin.sym} 1040 1290 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {read node to the decision comparator, drawn like rd_a} 980 1305 0 0 0.2 0.2 {}
+T {read node to its comparator switch, drawn like rd_a} 980 1305 0 0 0.2 0.2 {}
 C {capa.sym} 1460 1260 0 0 {name=Cwrda
 m=1
 value=3f
@@ -727,4 +727,94 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 1460 1230 0 0 {name=l151 sig_type=std_logic lab=rd_a}
 C {lab_pin.sym} 1460 1290 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {read node to the decision comparator, drawn like rd_b} 1400 1305 0 0 0.2 0.2 {}
+T {read node to its comparator switch, drawn like rd_b} 1400 1305 0 0 0.2 0.2 {}
+C {opin.sym} -80 -670 0 0 {name=p32 lab=rdc}
+C {ipin.sym} -200 -640 0 0 {name=p33 lab=slb}
+C {ipin.sym} -200 -610 0 0 {name=p34 lab=slb_b}
+C {ipin.sym} -200 -580 0 0 {name=p35 lab=sla}
+C {ipin.sym} -200 -550 0 0 {name=p36 lab=sla_b}
+T {comparator input: rd_b then rd_a onto rdc, each after its read, through the same tg} 140 1400 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1460 0 0 {name=MNSLB
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1430 0 1 {name=l153 sig_type=std_logic lab=rd_b}
+C {lab_pin.sym} 180 1460 0 0 {name=l154 sig_type=std_logic lab=slb}
+C {lab_pin.sym} 220 1490 0 1 {name=l155 sig_type=std_logic lab=rdc}
+C {lab_pin.sym} 220 1460 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {joins rd_b to the comparator input} 140 1505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1460 0 0 {name=MPSLB
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 640 1490 0 1 {name=l157 sig_type=std_logic lab=rd_b}
+C {lab_pin.sym} 600 1460 0 0 {name=l158 sig_type=std_logic lab=slb_b}
+C {lab_pin.sym} 640 1430 0 1 {name=l159 sig_type=std_logic lab=rdc}
+C {lab_pin.sym} 640 1460 0 1 {name=l160 sig_type=std_logic lab=vdd}
+T {lvt pfet at its least length} 560 1505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1460 0 0 {name=MNSLA
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 1430 0 1 {name=l161 sig_type=std_logic lab=rd_a}
+C {lab_pin.sym} 1020 1460 0 0 {name=l162 sig_type=std_logic lab=sla}
+C {lab_pin.sym} 1060 1490 0 1 {name=l163 sig_type=std_logic lab=rdc}
+C {lab_pin.sym} 1060 1460 0 1 {name=l164 sig_type=std_logic lab=vss}
+T {joins rd_a to the comparator input} 980 1505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1460 0 0 {name=MPSLA
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 1490 0 1 {name=l165 sig_type=std_logic lab=rd_a}
+C {lab_pin.sym} 1440 1460 0 0 {name=l166 sig_type=std_logic lab=sla_b}
+C {lab_pin.sym} 1480 1430 0 1 {name=l167 sig_type=std_logic lab=rdc}
+C {lab_pin.sym} 1480 1460 0 1 {name=l168 sig_type=std_logic lab=vdd}
+T {lvt pfet at its least length} 1400 1505 0 0 0.2 0.2 {}
+C {capa.sym} 200 1600 0 0 {name=Cwrdc
+m=1
+value=3f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 200 1570 0 0 {name=l169 sig_type=std_logic lab=rdc}
+C {lab_pin.sym} 200 1630 0 0 {name=l170 sig_type=std_logic lab=vss}
+T {comparator input route} 140 1645 0 0 0.2 0.2 {}
