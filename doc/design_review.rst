@@ -192,7 +192,8 @@ it.
      - With nothing held the read nodes sit several millivolts above vr, and rd_a above rd_b.
      - Traced to the read switches' channel charge when they close (benches/read_offset.sp with
        the switches made ideal in a copy: Decision threshold, "Read nodes above vr with nothing
-       held"); it acts alike on both reads except for rd_a - rd_b, which the error budget carries.
+       held"); it acts alike on both reads except for rd_a - rd_b, which the error budget carried
+       until repair 12.
      - read_offset bench, 30 samples at tt outside CI (datasheet, Mismatch).
    * - 8
      - A bias that never started voided its start-up run instead of failing it.
@@ -220,3 +221,18 @@ it.
        the logic needed a second one (Benches, "A decision run takes three minutes").
      - The operating point over 8 us in place of 20 us, vr within 10 uV at ss_cold.
      - All 93 decision runs of the configuration before landing, and CI.
+   * - 12
+     - The read path's lean: with nothing held rd_a read 1.25 mV above rd_b at tt, and the read
+       path's part of the threshold was -1.81 mV on average over 30 samples. The decision
+       comparator's input joined rd_b and rd_a in different ways after their reads: carrying
+       another charge, with its own two switches overlapping, and in auto-zero for one and open
+       loop for the other (Decision threshold, "Read path leaning toward worse").
+     - Both comparator inputs on one node, rdc, which rd_b and rd_a join through gates alike, one
+       gate after each read, and leave while their capacitor is still read (reads mirrored: Cb in
+       halves 2 to 6, Ca in halves 6 to 2); the comparator's auto-zero in halves 1 to 4 and
+       compare from a delayed h5, so that its own switches move only on a read node that is done
+       with.
+     - read_offset at tt, ss_cold and ff_hot (+0.02, +0.13, -0.13 mV; with reltol and chgtol
+       tightened by ten +0.01, +0.05, -0.04 mV) and the decision bench's held differences over 30
+       samples at tt (theta mean -0.06 mV, sigma 0.35 mV), commit 644a75a, outside CI; the
+       decision rows in CI.

@@ -60,26 +60,33 @@ Half-phases are 50 ns; ph1 starts at a rising clock edge.
 
 | half | code | swap | sign comparator | Cb | Ca | decision comparator |
 |---|---|---|---|---|---|---|
-| 0 (ph1 hi) | k, reverted after a worse step | sgn_b | auto-zero | reset while the stage swings | hold | idle |
-| 1 (ph1 lo) | k | sgn_b | auto-zero | track; rd_b reset to vr | hold | idle |
-| 2 (ph2 hi) | k + d | crossed | auto-zero on vop crossed | read onto rd_b | hold | auto-zero on rd_b |
+| 0 (ph1 hi) | k, reverted after a worse step | sgn_b | auto-zero | reset while the stage swings | read (frame before) | holds q_dec, input on rd_a |
+| 1 (ph1 lo) | k | sgn_b | auto-zero | track; rd_b reset to vr | read | auto-zero, input on rd_a |
+| 2 (ph2 hi) | k + d | crossed | auto-zero on vop crossed | read onto rd_b, then rdc joins rd_b | read | auto-zero on rd_b |
 | 3 (ph2 lo) | k + d | straight | compare | read | hold | auto-zero |
 | 4 (ph3 hi) | k + d | q_sign | strobe at the edge | read | reset while the stage swings | auto-zero |
-| 5 (ph3 lo) | k + d | q_sign | holds q_sign | read | track; rd_a reset to vr | auto-zero ends at the edge |
-| 6 (ph4 hi) | k + d | q_sign | - | read | read onto rd_a | compare on rd_a |
-| 7 (ph4 lo) | k + d | q_sign | - | read | read | strobe at the edge, holds q_dec |
+| 5 (ph3 lo) | k + d | q_sign | holds q_sign | read | track; rd_a reset to vr | auto-zero ended at the edge; compare, input on rd_b |
+| 6 (ph4 hi) | k + d | q_sign | - | read; rdc leaves rd_b at the edge | read onto rd_a, then rdc joins rd_a | compare on rd_a |
+| 7 (ph4 lo) | k + d | q_sign | - | hold | read | strobe at the edge, holds q_dec |
 
 Each switch enable is decoded from the logic's half-phase flops (half i is h[i] & ~h[i+1]), so no
 decode can glitch at a clock edge. A switch that shares a node with the one before it starts on a
 copy of its own h delayed by one kit delay cell and ends on the undelayed h of the next half-phase
 through one nor gate; five delay cells serve the five edges that hand a node over. Cb's and Ca's
 switches have the same driver cells into the same loads, so that the charge they leave on the two
-held samples is alike. The straight and crossed swap switches have a cross-coupled drive with a
+held samples is alike. The decision comparator has both inputs on one node, rdc. rd_b and rd_a
+each join rdc through a transmission gate of its own, drawn and driven alike, one gate after
+their read switch closes, and leave it at the other read node's edge while their capacitor is
+still read, so that rdc carries one read node's level into the other in the same way both ways.
+The comparator's own switches (auto-zero in halves 1 to 4, compare from a delayed h5 through half
+0) change only while rdc sits on a read node that is no longer needed. Cb is read in halves 2 to
+6 and Ca in halves 6 to 2, mirrored (Design failures, "Read path leaning toward worse"). The straight and crossed swap switches have a cross-coupled drive with a
 delay cell in each lock, because their select can change twice within a few ns at the ph3 edge. The
-phase drivers are 202 transistors (those of commit 55e3682 had 356); each bench of the decision core
-simulates them all. The least gap between two tg drives that share a node is 0.31 ns at tt, 0.60 ns
+phase drivers are 226 transistors (202 before the read path was mended, 356 on commit 55e3682);
+each bench of the decision core simulates them all. The least gap between two tg drives that share a node is 0.31 ns at tt, 0.60 ns
 at ss_cold and 0.21 ns at ff_hot, and between the swap drives 0.04 to 0.15 ns in frames where the
-sign turns (phases bench, commit 40e0ad2): under the plan's 1 ns ("Design failures", "Non-overlap
+sign turns (phases bench, commit 40e0ad2; the same on commit 644a75a, where the two
+comparator-input gates are 0.59, 1.05 and 0.42 ns apart): under the plan's 1 ns ("Design failures", "Non-overlap
 gaps under the planned 1 ns" and "Swap drives 0.04 to 0.15 ns apart when the sign turns").
 
 ## A calibration
@@ -245,10 +252,10 @@ the other pins along the bottom, and the power straps over the rows. The flow pl
 |---|---|---|
 | comparator (two) | pfet lvt OTA with a 0.29 pF auto-zero capacitor and an nmos switch with half-size dummies; diode-loaded preamp; StrongARM latch with a weak tail; NAND latch | 16 uA each |
 | diffstage | source-degenerated lvt nmos pair (bodies on their sources), folded through lvt pmos cascodes into 15.3 kOhm res_high_po loads at VDD/3, current-source level shift | 75 uA |
-| rectifier | lvt transmission gates, two 0.26 pF flying MIM capacitors, read nodes with 27 fF MIM each | - |
+| rectifier | lvt transmission gates, two 0.26 pF flying MIM capacitors, read nodes with 27 fF MIM each, one 0.42 um gate from each read node to the decision comparator's input | - |
 | dac | 5-bit res_high_po string, lvt transmission-gate tree, 11 pF at the ends of the tap section | 11 uA |
 | bias | beta multiplier with start-up, three 5 uA sinks, res_high_po ladder for vcm = VDD/3 and vr = 0.3 VDD (22 pF on vr) | 23 uA |
-| phases | kit standard cells: half-phase decode, one delay cell per hand-over, switch drivers (202 transistors) | (in the total) |
+| phases | kit standard cells: half-phase decode, one delay cell per hand-over, switch drivers (226 transistors) | (in the total) |
 
 ## Figures
 
@@ -393,7 +400,7 @@ samples of the rectifier's symmetry, the difference stage's output common mode a
 comparator's residual offset at ss_cold and ff_hot, and of the decision at 3 mV at every corner.
 
 <!-- begin mismatch -->
-Written by doc/mismatch.py from the mismatch runs of 2026-12-21 (difference stage on commit 90d380f; read_offset on commit 23c0cf2; rectifier on commit 43587f8; decision at 3 mV on commit fd53c96; comp_offset on commit 87f1b8d, with its latch resolved; extracted comparator) (`make mismatch`). Per corner: samples, mean, sigma (n - 1), least and greatest of the per-sample values; the last column is signoff's verdict on the row.
+Written by doc/mismatch.py from the mismatch runs of 2026-12-21 (difference stage on commit 90d380f; read_offset on commit 644a75a; rectifier on commit 43587f8; decision at 3 mV on commit fd53c96; comp_offset on commit 87f1b8d, with its latch resolved; extracted comparator) (`make mismatch`). Per corner: samples, mean, sigma (n - 1), least and greatest of the per-sample values; the last column is signoff's verdict on the row.
 
 | row | unit | corner | samples | mean | sigma | least | greatest | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -406,7 +413,7 @@ Written by doc/mismatch.py from the mismatch runs of 2026-12-21 (difference stag
 | Wrong decisions for changes in \|F-T\| of 3 mV at the channel input, in each of 30 mismatch samples |  | ff_hot | 30 | 1.47 | 2.43 | 0 | 6 | missed on the schematic |
 | Wrong decisions for changes in \|F-T\| of 3 mV at the channel input, in each of 30 mismatch samples |  | ss_cold | 30 | 0 | 0 | 0 | 0 | missed on the schematic |
 | Wrong decisions for changes in \|F-T\| of 3 mV at the channel input, in each of 30 mismatch samples |  | tt | 30 | 0.2 | 1.1 | 0 | 6 | missed on the schematic |
-| Read nodes with nothing held: rd_a - rd_b at the strobe, in each of 30 mismatch samples | mV | tt | 30 | 1.13 | 0.283 | 0.508 | 1.55 | met on the schematic |
+| Read nodes with nothing held: rd_a - rd_b at the strobe, in each of 30 mismatch samples | mV | tt | 30 | -0.0451 | 0.185 | -0.452 | 0.386 | met on the schematic |
 <!-- end mismatch -->
 
 In these runs the comparator was extracted. The rectifier's symmetry exceeds 2 mV in one of its
@@ -418,7 +425,9 @@ misses at ff_hot follow the comparator's own residual offset there: comp_offset,
 now resolved after each strobe, reads sigma 2.40 mV at ff_hot against 0.71 mV at ss_cold, because
 the preamp pair runs near triode at ff_hot and passes the latch's offset with a gain of 0.82
 (Design failures, "comp_offset spreads 2.6 mV at ff_hot"). Every 6 mV case of the same 30 samples
-is decided right at every corner (decision_6mv, in CI).
+is decided right at every corner (decision_6mv, in CI). With nothing held, rd_a - rd_b reads a mean of -0.05 mV over
+30 samples at tt (1.13 mV before the read path was mended; Design failures, "Read path leaning
+toward worse").
 
 ## Misses and open items
 

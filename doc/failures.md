@@ -900,6 +900,87 @@ Written by doc/threshold.py from the CI run of 2026-12-21 on commit 0d51a29, tt,
 | 30 | -1.96 | -0.875 | +1.09 |
 <!-- end threshold -->
 
+**Read path leaning toward worse.** With nothing held rd_a read 1.25 mV above rd_b at tt, 1.06 mV
+at ss_cold and 0.81 mV at ff_hot (read_offset bench, nominal sample, extracted comparator, commit
+ed7beb8), and the decision bench's held differences put the read path's part of the threshold at
+-1.95, -1.56 and -1.42 mV at the channel input (nominal sample, step_mv = 6, same commit; -1.81 mV
+mean over 30 samples at tt in the table above). The read switches' channel charge lifts both read
+nodes by 5 to 11 mV, alike, so it was not the cause. The order of events around the decision
+comparator's input node (inp, inside the comparator) was. A copy of the read_offset deck at tt,
+stepped at 0.1 ns with rd_b, rd_a, inp and the drives saved, showed:
+
+- rd_b: the auto-zero switch joined rd_b 0.3 ns after its read, with inp 41 mV below vr, where the
+  compare switch's opening at the frame's start had left it. rd_b settled 3.80 mV above vr and then
+  crept up by 1.05 mV during auto-zero, as the OTA settled from its railed output and the input
+  device's gate charge changed.
+- rd_a: the compare switch joined rd_a 0.15 ns after its read, with the auto-zero switch still
+  opening (the two switches overlapped by about 0.05 ns inside the comparator). rd_a settled
+  6.34 mV above vr against 4.92 mV in a trial where inp was reset with it.
+
+Trials on copies of that deck (tt, rd_a - rd_b with F = T and with F - T = 100 mV held on both):
+
+| read sequence | nothing held (mV) | 100 mV held (mV) |
+|---|---|---|
+| as drawn (commit ed7beb8) | +1.25 | +1.25 |
+| auto-zero from h1, so that inp is reset with rd_b | +1.04 | - |
+| each comparator input joined during its read node's reset (auto-zero in halves 1 to 4, compare from a delayed h5) | +0.02 | -0.98 |
+| the comparator's switches handed over just before each join | +0.65 | +0.36 |
+| both comparator inputs on a node rdc, joined to rd_b and rd_a through gates alike; reads as drawn | +1.36 | +1.22 |
+| reads mirrored (Ca read until h3); comparator as drawn | -0.63 | +0.48 |
+| rdc and mirrored reads (taken) | +0.05 | -0.01 |
+| rdc and mirrored reads, auto-zero in halves 2 to 5 as drawn | +0.57 | +0.29 |
+
+Joining the comparator during each reset cancels the charge but rails the OTA: during rd_a's reset
+it sees vr against the stored rd_b, and in compare mode its output recovers with a time constant
+of about 14.5 ns, so with 100 mV held it was still 58 mV from balance at the strobe, about 4 mV at
+the input toward "better". With rdc alone, rd_a's read switch opened at h0, before its gate left rdc,
+so rdc carried rd_a's level less 25 mV into rd_b, while rd_b's capacitor was still read when its
+gate left. With mirrored reads alone the comparator's own switches still joined each read node
+differently. Only both together treat the two samples alike.
+
+Fix (commit 644a75a): the decision comparator's two inputs are tied to rdc. rd_b and rd_a each
+join rdc through a 0.42 um transmission gate of their own in the rectifier (slb, sla), driven by a
+nor2 from their read drive's complement, so one gate after the read switch closes, and turned off
+at the other read node's edge (h6 and h2). Cb is read in halves 2 to 6 and Ca in halves 6 to 2,
+each with a nor3 and a nor2, so that each read node still holds its capacitor when its gate
+leaves rdc. The comparator's auto-zero runs in halves 1 to 4 (it starts on rd_a of the frame before
+and stores rd_b at h5) and compare from hd5 to h1, so its own switches move only while rdc sits on
+a read node that is no longer needed; compare starts after the auto-zero's feedback switch has
+opened. rd_b is read by the benches at the new end of auto-zero (1 ns before h5). The phase
+drivers grew from 202 to 226 transistors and the rectifier by four.
+
+Runs on commit 644a75a, extracted comparator, `signoff sim` one bench at a time:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| read_offset, rd_a - rd_b with nothing held (mV), before (commit ed7beb8) | +1.253 | +1.057 | +0.812 |
+| the same, after | +0.020 | +0.131 | -0.125 |
+| the same, reltol and chgtol tightened by ten | +0.006 | +0.048 | -0.038 |
+| decision, read path's threshold theta (mV, step_mv = 6, nominal), before (commit ed7beb8) | -1.950 | -1.557 | -1.421 |
+| the same, after; wrong decisions, least margin (mV) | -0.146; 0, 4.89 | -0.016; 0, 4.57 | -0.014; 0, 4.68 |
+| the same, tightened by ten (`benches/convergence.py tt`) | -0.156 | - | - |
+| rectifier_symmetry (mV) | 0.83 | 0.62 | 0.23 |
+| phases_overlap, phases_outside | 0, 0 | 0, 0 | 0, 0 |
+
+Over 30 samples at tt (`signoff sim ... decision --corner tt --at step_mv=6 -j 2`) the read path's
+theta reads mean -0.06 mV, sigma 0.35 mV (least -0.86, greatest +0.70), against -1.81 and 0.30 mV
+before; every decision is right, with at least 4.16 mV of held margin. read_offset over the same 30
+samples reads mean -0.05 mV, sigma 0.19 mV (-0.45 to +0.39). Whole threshold at tt, nominal sample
+(comp_offset): +0.125 mV against -1.375 mV before; agreement gap 0.30 mV (transistors +0.125 and
++0.375 mV near the null and near 100 mV, model +0.25 and +0.07). search at tt and +37 mV ends at
+code 11 in seven decisions, comparator inputs 0.527 to 0.622 V; powerup at tt right with 4.92 mV
+of margin. A decision run at tt took 47.2 s of CPU against 47.9 s before, the two decks run side by
+side (10397 against 10270 time points).
+
+What remains: rdc carries the level of the read node it leaves into the next one through its own
+capacitance and the comparator's input, about 1.7% of the difference at tt. Where the decision
+bench jumps from a 97 mV "after" value to a 4 mV "before" value (cases 3 and 7), that adds about
+1.4 mV toward "better" (1.85 mV in the drive order before). In a search, a kept step leaves the next
+"before" value equal to the last "after" value, and a reverted one differs from it by one step,
+about 0.1 mV. Not run after the change: the decision at 3 mV over 30 samples at any corner, the
+30-sample rows at ss_cold and ff_hot, comp_offset at ss_cold and ff_hot, the crossings, and the
+whole configuration.
+
 ## Search logic flow
 
 **The final report stopped on an unknown flag.** The first run of the flow ended in its final
