@@ -965,8 +965,13 @@ Runs on commit 644a75a, extracted comparator, `signoff sim` one bench at a time:
 Over 30 samples at tt (`signoff sim ... decision --corner tt --at step_mv=6 -j 2`) the read path's
 theta reads mean -0.06 mV, sigma 0.35 mV (least -0.86, greatest +0.70), against -1.81 and 0.30 mV
 before; every decision is right, with at least 4.16 mV of held margin. read_offset over the same 30
-samples reads mean -0.05 mV, sigma 0.19 mV (-0.45 to +0.39). Whole threshold at tt, nominal sample
-(comp_offset): +0.125 mV against -1.375 mV before; agreement gap 0.30 mV (transistors +0.125 and
+samples reads mean -0.05 mV, sigma 0.19 mV (-0.45 to +0.39). comp_offset's whole threshold over
+the 30 samples reads mean +0.39 mV, sigma 0.74 mV (-0.875 to +2.375), against -1.18 and 0.86 mV
+in the table above, so the decision comparator's own part is +0.45 mV on the mean with a sigma of
+0.75 mV (+0.64 and 0.85 mV before). At 3 mV the nominal sample decides every case right with at
+least 2.45, 2.22 and 2.25 mV of held margin at tt, ss_cold and ff_hot (0.99 mV at tt and 1.31 mV
+at ff_hot in `make steps` on commit 82b0156). Whole threshold at tt, nominal sample (comp_offset):
++0.125 mV against -1.375 mV before; agreement gap 0.30 mV (transistors +0.125 and
 +0.375 mV near the null and near 100 mV, model +0.25 and +0.07). search at tt and +37 mV ends at
 code 11 in seven decisions, comparator inputs 0.527 to 0.622 V; powerup at tt right with 4.92 mV
 of margin. A decision run at tt took 47.2 s of CPU against 47.9 s before, the two decks run side by
@@ -978,8 +983,8 @@ bench jumps from a 97 mV "after" value to a 4 mV "before" value (cases 3 and 7),
 1.4 mV toward "better" (1.85 mV in the drive order before). In a search, a kept step leaves the next
 "before" value equal to the last "after" value, and a reverted one differs from it by one step,
 about 0.1 mV. Not run after the change: the decision at 3 mV over 30 samples at any corner, the
-30-sample rows at ss_cold and ff_hot, comp_offset at ss_cold and ff_hot, the crossings, and the
-whole configuration.
+30-sample rows at ss_cold and ff_hot (comp_offset's among them), the search and powerup benches
+at ss_cold and ff_hot, the crossings, and the whole configuration.
 
 ## Search logic flow
 
