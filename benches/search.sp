@@ -4,7 +4,14 @@
 * F = T + offset + trim - VDD/2 through 1 kOhm and a 20 MHz pole, T = VDD/2 through 1 kOhm,
 * the dac's trim node loaded with 0.2 pF. The logic leaves reset at the operating point
 * and launches at the rising edge at 225 ns; frames are 400 ns. The run stops 300 ns after done
-* rises (or at 10.3 us, 25 frames after launch, when it never does). The deck writes the run out
+* rises (or at 10.3 us, 25 frames after launch, when it never does).
+*
+* The operating point is the decision bench's: ngspice's transient one, 8 us in steps of 10 ns,
+* with node sets that start the bias and clear both comparators' output latches, and Newton's and
+* source stepping's attempts skipped. Without them the run fell back to ngspice's default
+* transient operating point (10 us in steps of 100 ns), which at some offsets took many times
+* the rest of the run, and was solved again where the latches came up set and the logic's inputs
+* changed (doc/failures.md, Benches). The deck writes the run out
 * and search_check.py (nevtrim/search.py) prints:
 *   code_error_lsb   |final code - the code that minimises |F-T||, from the code pins just
 *                    after done rises; the best code is that of the ideal ratiometric dac
@@ -45,12 +52,21 @@ xdut vdd 0 f t trim code4 code3 code2 code1 code0 h0 h1 h2 h3 h4 h5 h6 h7 sgn_b 
 xlogic vddl 0 clk rst_n start q_dec q_sign code4 code3 code2 code1 code0
 + h0 h1 h2 h3 h4 h5 h6 h7 sgn_b busy done at_limit sign_frame search_bridge
 
+* operating point: the bias's and the stage's nodes near their working values, so that the
+* transient operating point starts the bias, not its zero-current state
+.nodeset v(xdut.xdecision.xbias.vbn)=0.55 v(xdut.xdecision.xbias.vbp)=0.7 v(xdut.xdecision.xbias.x)=0
++ v(xdut.xdecision.vcm)={vdd/3} v(xdut.xdecision.vr)={0.3*vdd} v(xdut.xdecision.ib_dif)={vdd-0.6}
++ v(xdut.xdecision.xstage.nb)=0.59 v(xdut.xdecision.xstage.pb)={vdd-1.3} v(xdut.xdecision.xstage.vpc)={vdd-0.9}
+* and both comparators' output latches low, as the logic's reset leaves its own inputs
+.nodeset v(q_dec)=0 v(xdut.xdecision.xdec.qb)={vdd} v(q_sign)=0 v(xdut.xdecision.xsign.qb)={vdd}
+
 .options klu
 .tran 5n 10300n
 .save v(vdd) i(vdd) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(f) v(t)
 + v(xdut.xdecision.vop) v(xdut.xdecision.rd_b) v(xdut.xdecision.rd_a)
 
 .control
+optran 0 0 0 10n 8u 0
 * done is high from its edge on; the dac and the sensor settle within the 300 ns after it
 stop when v(done) > 0.8
 run
@@ -61,6 +77,8 @@ if tdone < 10.3e-6
   resume
 end
 wrdata search_run.txt v(vdd) i(vdd) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(f) v(t) v(xdut.xdecision.vop) v(xdut.xdecision.rd_b) v(xdut.xdecision.rd_a)
+* cpu and wall time of the run, for the search sweep's table
+rusage
 .endc
 
 .end
