@@ -11,7 +11,7 @@ LEAVES := comparator diffstage rectifier dac bias
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 COSIM := $(BUILD)/cosim/search_cosim.so
 
-.PHONY: all netlists cosim logic flow cosim-check cosim-smoke test calibrate convergence crossings mismatch model-sweep steps clean
+.PHONY: all netlists cosim logic flow cosim-check cosim-smoke test calibrate search-sweep convergence crossings mismatch model-sweep steps clean
 
 all: netlists cosim layout
 
@@ -71,9 +71,29 @@ cosim-smoke: $(COSIM) $(BUILD)/cosim/search_bridge.spice
 	@! grep -qE '^Error|failed|Message:' $(BUILD)/cosim/smoke/cosim_smoke.log
 	@grep -q '^mismatches = 0$$' $(BUILD)/cosim/smoke/cosim_smoke.log
 
-# one calibration of the whole core at the typical corner, +37 mV sensor offset
-calibrate: all
-	signoff sim signoff/nevtrim.toml search --corner tt --at offset_mv=37 -j 1 --out $(BUILD)/signoff/calibrate
+# one calibration of the whole core by the search bench (benches/calibrate.py): sensor offset in mV,
+# corner, and a supply (V) and temperature (C) in place of the corner's own where given. The knobs
+# are checked before anything is built or simulated. They are plain assignments, so that a VDD or
+# TEMP in the environment does not reach them; the command line does.
+OFFSET_MV = 37
+CORNER = tt
+VDD =
+TEMP =
+CALIBRATE_KNOBS = --offset-mv '$(OFFSET_MV)' --corner '$(CORNER)' --vdd '$(VDD)' --temp '$(TEMP)'
+calibrate:
+	python3 benches/calibrate.py --check $(CALIBRATE_KNOBS)
+	$(MAKE) all
+	python3 benches/calibrate.py $(CALIBRATE_KNOBS) --out $(BUILD)/calibrate \
+		--run "make calibrate of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
+
+# the search bench at tt over sensor offsets from -120 to +120 mV, outside CI, one run folder a
+# worker; the datasheet's search sweep table is written from these folders by doc/search_sweep.py
+SWEEP_OFFSETS = -120,-100,-70,-37,0,20,37,70,100,120
+SWEEP_JOBS = 2
+search-sweep: all
+	-signoff sim signoff/nevtrim.toml search --corner tt --samples 0 --at offset_mv=$(SWEEP_OFFSETS) \
+		-j $(SWEEP_JOBS) --out $(BUILD)/search_sweep
+	python3 doc/search_sweep.py $(BUILD)/search_sweep "search sweep of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
 
 # the project's own tests: measurement code, the logic's benches, the co-simulation
 test: logic cosim-smoke
