@@ -64,15 +64,16 @@ def table(found, run):
     median, longest, where = spread(found)
     lines = [f"Written by doc/search_sweep.py from the {run} (`make search-sweep`): the search bench at "
              "each sensor offset, nominal sample. CPU is ngspice's analysis time and wall its elapsed "
-             "time, each run on one thread beside one other; operating points counts ngspice's transient "
+             "time, each run on one thread, two at a time on a machine shared with other work; operating points counts ngspice's transient "
              f"operating points. Median CPU {median:.0f} s; the longest run, {longest:.0f} s at "
              f"{where[1]:+g} mV ({where[0]}), is {longest / median:.2f} times the median.", "",
              "| corner | offset (mV) | final code | code error | decisions | F - T at the end (mV) "
              "| operating points | CPU (s) | wall (s) |",
              "|---|---|---|---|---|---|---|---|---|"]
     for (corner, offset), figures in sorted(found.items()):
-        lines.append(f"| {corner} | {offset:+g} | {figures['final_code']:g} | {figures['code_error_lsb']:g} "
-                     f"| {figures['decisions']:g} | {figures['final_error_mv']:.1f} | {figures['operating_points']} "
+        sign = f"{offset:+g}" if offset else "0"
+        lines.append(f"| {corner} | {sign} | {figures['final_code']:g} | {figures['code_error_lsb']:g} "
+                     f"| {figures['decisions']:g} | {figures['final_error_mv']:.2f} | {figures['operating_points']} "
                      f"| {figures['cpu_s']:.0f} | {figures['wall_s']:.0f} |")
     return "\n".join(lines)
 

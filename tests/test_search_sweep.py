@@ -42,8 +42,9 @@ def test_runs_table_and_spread(tmp_path):
     text = search_sweep.table(found, "run")
     assert "is 9.00 times the median" in text
     rows = [line for line in text.splitlines() if line.startswith("| tt ")]
-    assert rows[0] == "| tt | -100 | 28 | 1 | 14 | -3.3 | 1 | 100 | 103 |"
-    assert rows[2] == "| tt | +37 | 11 | 0 | 7 | -3.3 | 1 | 80 | 82 |"
+    assert rows[1].startswith("| tt | 0 | 16 | 0 | 7 |")
+    assert rows[0] == "| tt | -100 | 28 | 1 | 14 | -3.30 | 1 | 100 | 103 |"
+    assert rows[2] == "| tt | +37 | 11 | 0 | 7 | -3.30 | 1 | 80 | 82 |"
 
 
 def test_the_longest_is_found_in_either_order(tmp_path):
