@@ -515,6 +515,54 @@ but the comparator still auto-zeroes on rd_b there. Fix: the logic marks the sig
 (sign_frame), and the phase drivers keep Cb from tracking in it, so rd_b reads vr; the least
 input at ss_cold is now 0.48 V.
 
+**The search bench's operating point ran for minutes at some offsets.** At tt the search bench's
+calibration at +70 mV took 782 s, against 32 to 125 s at nine other offsets from -120 to +120 mV
+(median of the ten 97 s), and still ended right (code 7, 11 decisions; one run at a time on commit ed7beb8,
+wall time). The deck set no operating point of its own. Newton's and source stepping's attempts
+failed in nine of the ten runs, and ngspice fell back to its default transient operating point, 10
+us in steps of 100 ns. At +70 and +100 mV it solved that twice, because the
+co-simulated logic's inputs changed after the first solution, and at +70 mV the two took about 11
+of the run's 13 minutes (the same calibration takes 70 to 95 s with the fix below). The comparators'
+output latches came out of these operating points high, low or at mid-rail (q at 0.84 V at 0 mV,
+0.93 V at ff_hot and -100 mV where source stepping solved it). Fix (commit 5eea1f4): the decision
+bench's operating point, ngspice's transient one straight away over 8 us in steps of 10 ns, with
+node sets on the bias and the stage's bias nodes and on both output latches (q low, qb high). Every
+run then solves one operating point with the latches low, or two where the logic's inputs still
+change (-37 mV at tt, +37 mV at ff_hot), and `make search-sweep` (commit d84f677, two runs at a
+time) took 22 to 104 s a run, the longest 1.47 times the median (datasheet, "Calibration over
+offset"). The operating point alone, the deck stopped at 1 ns, takes 3.7 to 4.5 s of CPU, where the
+old one took 4.3 s at tt (+100 mV, solved twice) and 0.5 s at ff_hot (-100 mV, source stepping).
+
+At the three offsets of the rows, at tt, ss_cold and ff_hot, both decks, run side by side one run
+each at a time, ended at the same codes after the same decisions; CPU of each run (ngspice's
+analysis time) and comparator_cm_low's figure:
+
+| corner | offset (mV) | final code | decisions | CPU before (s) | CPU after (s) | cm_min_v before, after (V) |
+|---|---|---|---|---|---|---|
+| tt | -100 | 28 | 14 | 70.3 | 77.6 | 0.5166, 0.5172 |
+| tt | +37 | 11 | 7 | 48.9 | 49.0 | 0.5164, 0.5171 |
+| tt | +100 | 4 | 14 | 84.2 | 103.4 | 0.5164, 0.5169 |
+| ss_cold | -100 | 30 | 16 | 125.5 | 98.8 | 0.4671, 0.4675 |
+| ss_cold | +37 | 11 | 7 | 43.6 | 36.9 | 0.4671, 0.4673 |
+| ss_cold | +100 | 2 | 16 | 112.2 | 99.6 | 0.4670, 0.4673 |
+| ff_hot | -100 | 27 | 13 | 68.4 | 88.0 | 0.5615, 0.5617 |
+| ff_hot | +37 | 12 | 6 | 32.0 | 35.6 | 0.5612, 0.6062 |
+| ff_hot | +100 | 5 | 13 | 63.0 | 58.0 | 0.5608, 0.5613 |
+
+The nine runs took 648 s before and 647 s after; single runs differ by up to 30% either way with
+the machine's load, which the operating point's few seconds do not explain. At ff_hot and +37 mV
+the least comparator input moved from 0.561 to 0.606 V. In both decks it is rd_b at the end of the sign frame's
+auto-zero, where Cb does not track: 0.561 V before and 0.630 V after, against vr = 0.594 V (0.516
+V in both at tt, against 0.540 V). That value follows the operating point; why the sign frame's
+read lies tens of millivolts from vr was not traced. The rows' worst values moved by less than 1
+mV (comparator_cm_low 0.4670 to 0.4673 V at ss_cold, comparator_cm_high 0.7159 to 0.7163 V at
+ff_hot), and supply_current from 143.61 to 143.57 uA. With reltol and chgtol tightened by ten
+(and no bypass, commit 5eea1f4), tt at +37 and +100 mV ended at the same codes after the same
+decisions as at the CI settings (F - T -3.263 against -3.257 mV, and 3.976 against 3.975 mV). At
++70 and -70 mV the tightened runs stopped with "timestep too small" at a falling clock edge (1.38 us
+at the logic's output bridge, 1.88 us at h7), where the old deck, tightened, ended at -70 mV at code
+25 after 11 decisions as at the CI settings. That is open (signoff/pending).
+
 ## Comparator layout
 
 **LVS property error on the latch's input pair (w 4 against 2).** Each half of the pair had been
