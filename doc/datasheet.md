@@ -91,6 +91,58 @@ F - T are the swap switches' charge kicked back into the sensor's 1 kOhm at each
 
 ![a calibration at tt](calibration_tt.png)
 
+### Calibration over offset
+
+`make search-sweep` runs the search bench at tt over ten sensor offsets from -120 to +120 mV, two
+runs at a time, and writes the table below. Each run's time follows its number of decisions. Every
+run takes ngspice's transient operating point as the decision bench does, and solves it once or,
+where the co-simulated logic's inputs change after the first, twice ("Design failures", "The search
+bench's operating point ran for minutes at some offsets").
+
+<!-- begin search_sweep -->
+Written by doc/search_sweep.py from the search sweep of 2026-12-22 on commit d84f677 (`make search-sweep`): the search bench at each sensor offset, nominal sample. CPU is ngspice's analysis time and wall its elapsed time, each run on one thread, two at a time on a machine shared with other work; operating points counts ngspice's transient operating points. Median CPU 71 s; the longest run, 104 s at -120 mV (tt), is 1.47 times the median.
+
+| corner | offset (mV) | final code | code error | decisions | F - T at the end (mV) | operating points | CPU (s) | wall (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -120 | 31 | 0 | 17 | -0.37 | 1 | 104 | 105 |
+| tt | -100 | 28 | 1 | 14 | -4.14 | 1 | 87 | 88 |
+| tt | -70 | 25 | 0 | 11 | 1.68 | 1 | 71 | 73 |
+| tt | -37 | 21 | 0 | 7 | 2.67 | 2 | 43 | 45 |
+| tt | 0 | 16 | 0 | 2 | -0.01 | 1 | 22 | 23 |
+| tt | +20 | 14 | 1 | 4 | 3.77 | 1 | 33 | 34 |
+| tt | +37 | 11 | 0 | 7 | -3.26 | 1 | 43 | 45 |
+| tt | +70 | 7 | 0 | 11 | -2.30 | 1 | 70 | 72 |
+| tt | +100 | 4 | 1 | 14 | 3.98 | 1 | 85 | 86 |
+| tt | +120 | 1 | 0 | 17 | -0.17 | 1 | 94 | 95 |
+<!-- end search_sweep -->
+
+Every run ends within 1 LSB of the best code, and the longest takes 1.47 times the median. A
+code error of 1 comes only where two codes tie: +-100 and +20 mV lie 12.5 and 2.5 steps from
+mid-code at 1.8 V. The bench's 1 Ohm supply resistor puts the core 0.14 mV under 1.8 V, which
+breaks each tie by 0.02 mV or less. So the final code 28 at -100 mV (F - T = -4.14 mV) reads a
+code error of 1 against code 29, whose ideal error, +3.99 mV, is 0.016 mV smaller than code 28's.
+
+### One calibration by hand
+
+`make calibrate` runs one calibration of the search bench and prints the final code (with the best
+code), the decisions, the code error and the mean supply current over the calibration. It draws
+the calibration, as in the plot above, to build/calibrate/calibration_RUN.png, RUN being the run
+folder's name. Its knobs:
+
+| knob | default | accepted |
+|---|---|---|
+| OFFSET_MV | 37 | the sensor offset in mV, a plain number |
+| CORNER | tt | a corner of signoff/nevtrim.toml: tt, ss_cold, ff_hot |
+| VDD | the corner's own | 1.62 to 1.98 V |
+| TEMP | the corner's own | -40 to 125 C |
+
+Process and passives stay the corner's. A supply or temperature other than the corner's own goes
+to `signoff sim` as `--at vdd=` or `--at temp=`, which the deck takes as its {vdd} and its .temp, on
+the same deck and netlists as CI. An unknown corner, a supply or temperature outside its range, or
+a word where a number goes stops the target before anything is built or simulated. For example,
+`make calibrate OFFSET_MV=-100 CORNER=ss_cold TEMP=125` (ss, 1.62 V, 125 C, on commit d84f677)
+printed final code 30 (best 30), code error 0, 16 decisions and 141.7 uA.
+
 ## Search logic
 
 The search logic is checked in Icarus by two benches, run together as signoff's command bench
