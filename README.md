@@ -98,6 +98,13 @@ One calibration at the typical corner, from a fresh clone:
 
     make calibrate
 
+prints the final code, the decisions, the code error and the supply current, and draws the
+calibration under build/calibrate. `make calibrate OFFSET_MV=-100 CORNER=ss_cold VDD=1.98 TEMP=125`
+sets the sensor offset, the corner, and a supply and temperature in place of the corner's own; a
+bad value stops it before anything is simulated (datasheet, "One calibration by hand").
+`make search-sweep` runs the search bench at tt over ten offsets from -120 to +120 mV, two at a
+time, outside CI, and writes the datasheet's table of final codes, decisions and run times.
+
 The project's tests (measurement code, the logic's benches in Icarus, the co-simulation):
 
     make test
