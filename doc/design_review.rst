@@ -220,3 +220,12 @@ it.
        the logic needed a second one (Benches, "A decision run takes three minutes").
      - The operating point over 8 us in place of 20 us, vr within 10 uV at ss_cold.
      - All 93 decision runs of the configuration before landing, and CI.
+   * - 12
+     - The search bench's operating point: at tt and +70 mV a calibration took 782 s against a
+       median of 97 s over ten offsets from -120 to +120 mV, in ngspice's default transient
+       operating point, solved twice (Benches, "The search bench's operating point ran for minutes
+       at some offsets").
+     - The decision bench's operating point: the transient one straight away, 8 us in steps of
+       10 ns, with node sets that start the bias and clear both output latches.
+     - ``make search-sweep`` on commit d84f677: ten offsets at tt, the longest run 1.47 times the
+       median (datasheet, Calibration over offset); the search rows at three corners in CI.
