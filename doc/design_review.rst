@@ -236,3 +236,12 @@ it.
        tightened by ten +0.01, +0.05, -0.04 mV) and the decision bench's held differences over 30
        samples at tt (theta mean -0.06 mV, sigma 0.35 mV), commit 644a75a, outside CI; the
        decision rows in CI.
+   * - 13
+     - The search bench's operating point: at tt and +70 mV a calibration took 782 s against a
+       median of 97 s over ten offsets from -120 to +120 mV, in ngspice's default transient
+       operating point, solved twice (Benches, "The search bench's operating point ran for minutes
+       at some offsets").
+     - The decision bench's operating point: the transient one straight away, 8 us in steps of
+       10 ns, with node sets that start the bias and clear both output latches.
+     - ``make search-sweep`` on commit d84f677: ten offsets at tt, the longest run 1.47 times the
+       median (datasheet, Calibration over offset); the search rows at three corners in CI.
