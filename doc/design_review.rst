@@ -220,3 +220,14 @@ it.
        the logic needed a second one (Benches, "A decision run takes three minutes").
      - The operating point over 8 us in place of 20 us, vr within 10 uV at ss_cold.
      - All 93 decision runs of the configuration before landing, and CI.
+   * - 12
+     - The trim code at a carry: trim leaves the span of the two codes by up to 3.0 LSB at tt
+       and 4.9 LSB at ff_hot for 7 to 15 ns after a one-code step. The logic's code bits leave
+       flops of one edge; the dac's switches take unbalanced charge from slow code edges against
+       their local complements, skewed bits pass other codes, and on a binary carry the new
+       branch sits at another tap (Bias and dac, "Trim node jumps at a code step").
+     - Not repaired: Gray-coded code pins, a Gray-ordered tree, matched true and complement
+       drivers and smaller switches next to trim reached 0.17 LSB at tt in a hand trial with ideal
+       drives; listed in signoff/pending (trim_glitch_lsb).
+     - carry bench at three corners (rows trim_glitch_lsb and trim_step_settle; datasheet, Trim
+       node at a code step), commit 382804f.

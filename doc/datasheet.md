@@ -250,6 +250,37 @@ the other pins along the bottom, and the power straps over the rows. The flow pl
 | bias | beta multiplier with start-up, three 5 uA sinks, res_high_po ladder for vcm = VDD/3 and vr = 0.3 VDD (22 pF on vr) | 23 uA |
 | phases | kit standard cells: half-phase decode, one delay cell per hand-over, switch drivers (202 transistors) | (in the total) |
 
+## Trim node at a code step
+
+The carry bench (benches/carry.sp) drives the dac's code pins from the co-simulated search logic,
+as the search bench does, and loads trim with the bench sensor's 0.2 pF. Three calibrations, steered
+by the worse input, make every carry that a calibration makes between codes 7 and 24 in both
+directions, and 27 one-code steps in all. For each step the bench takes the settled values of the
+old and the new code (trim's mean over the 10 ns before the next change) and prints how far trim
+leaves the span between them (the glitch), its largest distance from the new value (a clean step
+reads 1 LSB, 7.2 to 8.8 mV), and the time from the first code pin's crossing of VDD/2 until trim
+stays within 0.5 LSB and 0.1 LSB of the new value. Nominal sample, commit 382804f:
+
+| step | tt: glitch, peak, 0.5 / 0.1 LSB | ss_cold | ff_hot |
+|---|---|---|---|
+| 15 -> 16 | 0.69 LSB, 13.8 mV, 5.4 / 12.6 ns | 0.69 LSB, 12.5 mV, 7.3 / 25.6 ns | 0.77 LSB, 15.8 mV, 3.8 / 9.9 ns |
+| 16 -> 15 | 3.00 LSB, 24.0 mV, 11.4 / 19.1 ns | 1.29 LSB, 9.3 mV, 14.7 / 32.4 ns | 4.74 LSB, 41.7 mV, 11.6 / 18.3 ns |
+| 23 -> 24 | 0.68 LSB, 13.8 mV, 1.4 / 7.2 ns | 0.44 LSB, 10.6 mV, 2.9 / 11.1 ns | 1.09 LSB, 18.9 mV, 1.0 / 5.4 ns |
+| 24 -> 23 | 1.78 LSB, 22.7 mV, 9.0 / 15.7 ns | 0.20 LSB, 8.9 mV, 3.2 / 12.2 ns | 3.01 LSB, 35.9 mV, 9.4 / 14.9 ns |
+| 7 -> 8 | 0.78 LSB, 14.6 mV, 1.2 / 9.3 ns | 0.60 LSB, 11.7 mV, 1.6 / 14.0 ns | 0.84 LSB, 16.6 mV, 1.0 / 6.7 ns |
+| 8 -> 7 | 1.71 LSB, 14.3 mV, 8.2 / 13.1 ns | 0.49 LSB, 7.5 mV, 0.6 / 13.8 ns | 3.47 LSB, 30.6 mV, 9.0 / 12.9 ns |
+| 16 -> 17 (code[0] alone) | 1.78 LSB, 14.3 mV, 5.9 / 13.2 ns | 0.00 LSB, 7.1 mV, 9.2 / 27.8 ns | 4.87 LSB, 42.9 mV, 7.1 / 13.3 ns |
+| worst of the 27 steps | 3.00 LSB (16 -> 15) | 1.29 LSB (16 -> 15) | 4.87 LSB (16 -> 17) |
+
+The project's row trim_glitch_lsb (at most 0.5 LSB) is missed at every corner and stands in
+signoff/pending; trim_step_settle (0.1 LSB within 50 ns, the dac's settling budget) is met, 32.4 ns
+at ss_cold. Every step settles before the next track window opens (50 ns after a code change at
+the earliest, after a revert), so the decisions do not see it, but the sensor's trim node does. The jump
+to code 16 at a launch leaves the span by at most 0.43 LSB and settles to 0.1 LSB in 52.8 ns at
+ss_cold (23 -> 16), inside the sign frame. The same deck at tt with reltol and chgtol tightened by
+ten read 2.99 LSB and 19.1 ns for the worst step. The causes and the trials of a fix are in "Design
+failures", "Trim node jumps at a code step".
+
 ## Figures
 
 Every row of signoff/nevtrim.toml, from the last CI run: the specification's rows first, then the

@@ -104,6 +104,33 @@ code inputs are more than 10 mV off their levels fails both figures. With the sa
 bench reads 0.119 LSB and 15.4 ns at ff_cold_high and at most 0.161 LSB and 37.6 ns over tt,
 ss_cold, ff_hot and the five crossings (dac bench, nominal sample, commit fe31240).
 
+**Trim node jumps at a code step.** In the carry bench (benches/carry.sp: the dac driven by the
+co-simulated search logic through three calibrations, 0.2 pF on trim) the trim node leaves the span
+between the old and the new code's settled values by up to 3.00 LSB at tt, 1.29 LSB at ss_cold and
+4.87 LSB at ff_hot, for 7 to 15 ns, after steps of one code (nominal sample, commit 382804f). The
+search logic is not the cause: code[4:0] comes straight from flops clocked on one edge (code[4]
+through one inverter). The bits reach the dac apart because each pin's driver (a kit inv_1 in the
+co-simulation bridge, a flop's output stage) sees a different load, 0.3 pF of gates on code[0]
+against about 40 fF on code[4], and rises slower than it falls: at tt a 16 -> 15 step passes codes
+0, 8, 12 and 14 within 1 ns. Three effects add up in the dac. A slow code edge against the dac's own
+fast complement turns each pair of switches off and on at different times, so their channel charge
+reaches trim unbalanced: 16 -> 17, which moves only code[0], jumps 1.8 LSB at tt and 4.9 LSB at
+ff_hot. Skewed bits pass intermediate codes on a carry. And on a binary carry the newly selected
+branch of the tree sits at another tap (at 24 -> 23 the branch for 23 held tap 16), and its charge is
+shared with trim. Hand decks at tt on the same netlists, outside signoff, separated them: with ideal
+simultaneous code edges of 0.1 ns the worst step is 1.30 LSB (24 -> 23); with ideal simultaneous
+true and complement edges at every switch 0.84 LSB; with the tree's leaves in Gray order (so that a
+one-code step moves one bit, and the new branch already sits at the new tap) 0.71 LSB, left by the
+switches next to trim, and 1.31 LSB with 0.1 ns between true and complement; with Gray order and
+1.5/0.35 um pfets in place of 4/0.35 um in the two levels next to trim 0.17 LSB, settling to 0.1 LSB
+within 12 ns. With kit buf_4 and inv_4 cells as each bit's true and complement drivers inside the
+dac the Gray-ordered tree still jumped 1.9 LSB. A 1 pF capacitor on trim brought the binary tree to
+0.49 LSB at tt but its one-code settling to 46 ns. Fix, not made: Gray-coded code pins from flops,
+the tree's leaves in Gray order, true and complement drivers matched to within a few tens of ps at
+every corner, and smaller switches next to trim. It changes the meaning of the code pins for the
+logic, the co-simulation bridge, the dac and model benches and the search bench's reading of the
+code, so it is listed in signoff/pending (trim_glitch_lsb) with the figures above.
+
 ## Difference stage and rectifier
 
 **Asymmetry of 3.5 mV at +-250 mV.** The two sources of the degenerated pair sit 200 mV apart and
