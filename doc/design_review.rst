@@ -226,8 +226,9 @@ it.
        flops of one edge; the dac's switches take unbalanced charge from slow code edges against
        their local complements, skewed bits pass other codes, and on a binary carry the new
        branch sits at another tap (Bias and dac, "Trim node jumps at a code step").
-     - Not repaired: Gray-coded code pins, a Gray-ordered tree, matched true and complement
-       drivers and smaller switches next to trim reached 0.17 LSB at tt in a hand trial with ideal
-       drives; listed in signoff/pending (trim_glitch_lsb).
+     - The dac's tree in Gray order, each level switched by a Gray bit decoded inside the dac from
+       the binary pins, through a glitch filter and true and complement drivers whose select
+       lines move as mirror images through series resistors; nfets and pfets of equal gate area
+       in the tree. Worst step 0.26, 0.27 and 0.28 LSB at tt, ss_cold and ff_hot (commit 9fa4be2).
      - carry bench at three corners (rows trim_glitch_lsb and trim_step_settle; datasheet, Trim
-       node at a code step), commit 382804f.
+       node at a code step), converged with reltol and chgtol tightened by ten; dac bench.

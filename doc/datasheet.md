@@ -246,11 +246,30 @@ the other pins along the bottom, and the power straps over the rows. The flow pl
 | comparator (two) | pfet lvt OTA with a 0.29 pF auto-zero capacitor and an nmos switch with half-size dummies; diode-loaded preamp; StrongARM latch with a weak tail; NAND latch | 16 uA each |
 | diffstage | source-degenerated lvt nmos pair (bodies on their sources), folded through lvt pmos cascodes into 15.3 kOhm res_high_po loads at VDD/3, current-source level shift | 75 uA |
 | rectifier | lvt transmission gates, two 0.26 pF flying MIM capacitors, read nodes with 27 fF MIM each | - |
-| dac | 5-bit res_high_po string, lvt transmission-gate tree, 11 pF at the ends of the tap section | 11 uA |
+| dac | 5-bit res_high_po string, lvt transmission-gate tree in Gray order, 11 pF at the ends of the tap section; Gray decode, glitch filters and matched select drivers on the code pins | 11.1 uA |
 | bias | beta multiplier with start-up, three 5 uA sinks, res_high_po ladder for vcm = VDD/3 and vr = 0.3 VDD (22 pF on vr) | 23 uA |
 | phases | kit standard cells: half-phase decode, one delay cell per hand-over, switch drivers (202 transistors) | (in the total) |
 
 ## Trim node at a code step
+
+The dac's tree is ordered by the Gray code of the trim code: leaf j holds the tap of the code
+whose Gray code is j, and tree level k is switched by Gray bit k (code[k] xor code[k+1], code[4]
+at the top). A one-code step then moves one level of the tree, and the branch that it selects
+already sits at the new code's tap. The code pins stay binary. Each pin sees one small inverter
+and two gate inputs of the dac's own Gray decode, so the five pins carry nearly equal loads. Each
+Gray bit leaves its decode gate (an aoi22, the same gate for bit 4 with its inputs tied) through
+20 kOhm and 40 fF, which keeps the short pulses of a carry whose code bits arrive apart far below
+the next inverter's threshold. A pass gate and an inverter of about the same delay split it into
+true and complement, and each select line is driven through a res_high_po resistor sized to its
+gate load (12 to 62 kOhm), so that the two lines of a level move as mirror images and their sum
+stays near VDD while the level hands over. Every transmission gate of the
+tree has an nfet and a pfet of equal gate area (lvt 5/0.15 and 2.14/0.35 um), so the channel
+charge that one gate releases and the other absorbs cancels at trim. The code path adds 100
+transistors, 15 resistors and five 4 x 4 um MIM capacitors to the dac. In the carry bench below
+(the same netlist with these nodes saved) the first select line crosses VDD/2 1.2 to 3.8 ns after
+the first code pin, the select edges take 1.0 to 3.9 ns from 10 to 90% (level 4 to level 0), and
+at a carry the filtered node of a Gray bit that must not change moves by at most 0.11 V
+(ff_hot).
 
 The carry bench (benches/carry.sp) drives the dac's code pins from the co-simulated search logic,
 as the search bench does, and loads trim with the bench sensor's 0.2 pF. Three calibrations, steered
@@ -259,27 +278,45 @@ directions, and 27 one-code steps in all. For each step the bench takes the sett
 old and the new code (trim's mean over the 10 ns before the next change) and prints how far trim
 leaves the span between them (the glitch), its largest distance from the new value (a clean step
 reads 1 LSB, 7.2 to 8.8 mV), and the time from the first code pin's crossing of VDD/2 until trim
-stays within 0.5 LSB and 0.1 LSB of the new value. Nominal sample, commit 382804f:
+stays within 0.5 LSB and 0.1 LSB of the new value. Nominal sample, commit 9fa4be2 (the step's
+worst occurrence where the calibrations make it twice):
 
 | step | tt: glitch, peak, 0.5 / 0.1 LSB | ss_cold | ff_hot |
 |---|---|---|---|
-| 15 -> 16 | 0.69 LSB, 13.8 mV, 5.4 / 12.6 ns | 0.69 LSB, 12.5 mV, 7.3 / 25.6 ns | 0.77 LSB, 15.8 mV, 3.8 / 9.9 ns |
-| 16 -> 15 | 3.00 LSB, 24.0 mV, 11.4 / 19.1 ns | 1.29 LSB, 9.3 mV, 14.7 / 32.4 ns | 4.74 LSB, 41.7 mV, 11.6 / 18.3 ns |
-| 23 -> 24 | 0.68 LSB, 13.8 mV, 1.4 / 7.2 ns | 0.44 LSB, 10.6 mV, 2.9 / 11.1 ns | 1.09 LSB, 18.9 mV, 1.0 / 5.4 ns |
-| 24 -> 23 | 1.78 LSB, 22.7 mV, 9.0 / 15.7 ns | 0.20 LSB, 8.9 mV, 3.2 / 12.2 ns | 3.01 LSB, 35.9 mV, 9.4 / 14.9 ns |
-| 7 -> 8 | 0.78 LSB, 14.6 mV, 1.2 / 9.3 ns | 0.60 LSB, 11.7 mV, 1.6 / 14.0 ns | 0.84 LSB, 16.6 mV, 1.0 / 6.7 ns |
-| 8 -> 7 | 1.71 LSB, 14.3 mV, 8.2 / 13.1 ns | 0.49 LSB, 7.5 mV, 0.6 / 13.8 ns | 3.47 LSB, 30.6 mV, 9.0 / 12.9 ns |
-| 16 -> 17 (code[0] alone) | 1.78 LSB, 14.3 mV, 5.9 / 13.2 ns | 0.00 LSB, 7.1 mV, 9.2 / 27.8 ns | 4.87 LSB, 42.9 mV, 7.1 / 13.3 ns |
-| worst of the 27 steps | 3.00 LSB (16 -> 15) | 1.29 LSB (16 -> 15) | 4.87 LSB (16 -> 17) |
+| 15 -> 16 | 0.02 LSB, 8.0 mV, 3.3 / 8.6 ns | 0.07 LSB, 7.6 mV, 6.2 / 15.4 ns | 0.19 LSB, 10.3 mV, 2.5 / 7.3 ns |
+| 16 -> 15 | 0.21 LSB, 9.7 mV, 3.3 / 8.5 ns | 0.19 LSB, 8.6 mV, 7.3 / 16.6 ns | 0.18 LSB, 10.3 mV, 2.5 / 6.3 ns |
+| 23 -> 24 | 0.00 LSB, 8.0 mV, 4.1 / 9.2 ns | 0.06 LSB, 7.6 mV, 9.6 / 27.0 ns | 0.00 LSB, 8.8 mV, 3.0 / 7.3 ns |
+| 24 -> 23 | 0.23 LSB, 9.7 mV, 4.0 / 8.3 ns | 0.27 LSB, 9.1 mV, 11.4 / 27.2 ns | 0.20 LSB, 10.4 mV, 2.9 / 6.0 ns |
+| 7 -> 8 | 0.16 LSB, 9.2 mV, 3.3 / 7.2 ns | 0.23 LSB, 8.8 mV, 5.8 / 10.7 ns | 0.16 LSB, 10.0 mV, 2.6 / 6.4 ns |
+| 8 -> 7 | 0.14 LSB, 9.1 mV, 3.4 / 6.8 ns | 0.11 LSB, 8.0 mV, 6.0 / 11.3 ns | 0.10 LSB, 9.6 mV, 2.7 / 5.1 ns |
+| 16 -> 17 (code[0] alone) | 0.01 LSB, 7.8 mV, 5.2 / 11.9 ns | 0.02 LSB, 7.3 mV, 9.6 / 16.5 ns | 0.09 LSB, 9.5 mV, 4.4 / 13.4 ns |
+| worst of the 27 steps | 0.26 LSB (23 -> 22) | 0.27 LSB (24 -> 23) | 0.28 LSB (23 -> 22) |
+| slowest to 0.1 LSB | 13.3 ns (16 -> 17) | 30.1 ns (23 -> 22) | 14.3 ns (16 -> 17) |
 
-The project's row trim_glitch_lsb (at most 0.5 LSB) is missed at every corner and stands in
-signoff/pending; trim_step_settle (0.1 LSB within 50 ns, the dac's settling budget) is met, 32.4 ns
-at ss_cold. Every step settles before the next track window opens (50 ns after a code change at
-the earliest, after a revert), so the decisions do not see it, but the sensor's trim node does. The jump
-to code 16 at a launch leaves the span by at most 0.43 LSB and settles to 0.1 LSB in 52.8 ns at
-ss_cold (23 -> 16), inside the sign frame. The same deck at tt with reltol and chgtol tightened by
-ten read 2.99 LSB and 19.1 ns for the worst step. The causes and the trials of a fix are in "Design
-failures", "Trim node jumps at a code step".
+The rows trim_glitch_lsb (at most 0.5 LSB) and trim_step_settle (0.1 LSB within 50 ns, the dac's
+settling budget) are met at the three corners. With reltol and chgtol tightened by ten the same
+runs read 0.250, 0.272 and 0.282 LSB, and 13.3, 30.1 and 14.4 ns (tt, ss_cold, ff_hot), within
+2.3% of the figures above. The jump to code 16 at a launch leaves the span by at most 0.31 LSB
+(8 -> 16 at ss_cold) and settles to 0.1 LSB within 32.9 ns (23 -> 16 at ss_cold). Every step
+settles before the next track window opens (50 ns after a code change at the earliest, after a
+revert). With the binary tree of commit 382804f the worst steps read 3.00, 1.29 and 4.87 LSB;
+"Design failures", "Trim node jumps at a code step", has the causes and the trials.
+
+The dac bench on commit 9fa4be2, nominal sample:
+
+| corner | inl_lsb | settle_ns | idd_ua |
+|---|---|---|---|
+| tt | 0.0171 | 14.4 | 11.07 |
+| ss_cold | 0.0506 | 40.2 | 9.05 |
+| ff_hot | 0.0989 | 15.2 | 13.48 |
+
+Against the binary tree (CI run on commit 0d51a29) the supply current rises by 0.23 uA at tt and
+0.30 uA at ff_hot, and the settling at ss_cold from 37.6 to 40.2 ns (code 31, where the smaller
+pfets carry the top taps). At ss_cold the bench's static sweep finds three of its operating
+points by ngspice's transient fallback, with the code inputs on their levels. The estimated area
+(Area, below) grows from 21382 to 24420 um2. The search bench at tt with +37 mV (commit 9fa4be2)
+ends on code 11 with a code error of 0 after 7 decisions, and reads 143.78 uA during calibration
+(143.61 uA in the CI run on commit 0d51a29).
 
 ## Figures
 
@@ -486,10 +523,10 @@ Written by doc/area.py. The comparator's area is drawn (signoff run signoff/comp
 | comparator (two) | 60 | 282 | 1597 each | drawn |
 | diffstage | 29 | 12645 | 13280 | estimate |
 | rectifier | 36 | 430 | 1219 | estimate |
-| dac | 183 | 17371 | 21382 | estimate |
+| dac | 293 | 17998 | 24420 | estimate |
 | bias | 44 | 20355 | 21319 | estimate |
 | phases | 44 kit cells | 233 (cell outlines) | 388 | estimate |
-| analog core, without the search logic | | | 60782 | estimate |
+| analog core, without the search logic | | | 63820 | estimate |
 <!-- end area -->
 
 ![comparator layout](comparator_layout.png)

@@ -105,31 +105,57 @@ bench reads 0.119 LSB and 15.4 ns at ff_cold_high and at most 0.161 LSB and 37.6
 ss_cold, ff_hot and the five crossings (dac bench, nominal sample, commit fe31240).
 
 **Trim node jumps at a code step.** In the carry bench (benches/carry.sp: the dac driven by the
-co-simulated search logic through three calibrations, 0.2 pF on trim) the trim node leaves the span
+co-simulated search logic through three calibrations, 0.2 pF on trim) the trim node left the span
 between the old and the new code's settled values by up to 3.00 LSB at tt, 1.29 LSB at ss_cold and
 4.87 LSB at ff_hot, for 7 to 15 ns, after steps of one code (nominal sample, commit 382804f). The
 search logic is not the cause: code[4:0] comes straight from flops clocked on one edge (code[4]
-through one inverter). The bits reach the dac apart because each pin's driver (a kit inv_1 in the
-co-simulation bridge, a flop's output stage) sees a different load, 0.3 pF of gates on code[0]
-against about 40 fF on code[4], and rises slower than it falls: at tt a 16 -> 15 step passes codes
-0, 8, 12 and 14 within 1 ns. Three effects add up in the dac. A slow code edge against the dac's own
-fast complement turns each pair of switches off and on at different times, so their channel charge
-reaches trim unbalanced: 16 -> 17, which moves only code[0], jumps 1.8 LSB at tt and 4.9 LSB at
-ff_hot. Skewed bits pass intermediate codes on a carry. And on a binary carry the newly selected
-branch of the tree sits at another tap (at 24 -> 23 the branch for 23 held tap 16), and its charge is
-shared with trim. Hand decks at tt on the same netlists, outside signoff, separated them: with ideal
-simultaneous code edges of 0.1 ns the worst step is 1.30 LSB (24 -> 23); with ideal simultaneous
-true and complement edges at every switch 0.84 LSB; with the tree's leaves in Gray order (so that a
-one-code step moves one bit, and the new branch already sits at the new tap) 0.71 LSB, left by the
-switches next to trim, and 1.31 LSB with 0.1 ns between true and complement; with Gray order and
-1.5/0.35 um pfets in place of 4/0.35 um in the two levels next to trim 0.17 LSB, settling to 0.1 LSB
-within 12 ns. With kit buf_4 and inv_4 cells as each bit's true and complement drivers inside the
-dac the Gray-ordered tree still jumped 1.9 LSB. A 1 pF capacitor on trim brought the binary tree to
-0.49 LSB at tt but its one-code settling to 46 ns. Fix, not made: Gray-coded code pins from flops,
-the tree's leaves in Gray order, true and complement drivers matched to within a few tens of ps at
-every corner, and smaller switches next to trim. It changes the meaning of the code pins for the
-logic, the co-simulation bridge, the dac and model benches and the search bench's reading of the
-code, so it is listed in signoff/pending (trim_glitch_lsb) with the figures above.
+through one inverter). The bits reached the dac apart because each pin's driver (a kit inv_1 in the
+co-simulation bridge, a flop's output stage) saw a different load, 0.3 pF of gates on code[0]
+against about 40 fF on code[4], and rises slower than it falls: at tt a 16 -> 15 step passed codes
+0, 8, 12 and 14 within 1 ns. Three effects added up in the dac. A slow code edge against the dac's
+own fast complement turned each pair of switches off and on at different times, so their channel
+charge reached trim unbalanced: 16 -> 17, which moves only code[0], jumped 1.8 LSB at tt and 4.9 LSB
+at ff_hot. Skewed bits passed intermediate codes on a carry. And on a binary carry the newly
+selected branch of the tree sat at another tap (at 24 -> 23 the branch for 23 held tap 16), and its
+charge was shared with trim.
+
+Trials, all at tt on the carry deck unless named. Ideal simultaneous code edges of 0.1 ns: 1.30 LSB
+(24 -> 23). Ideal simultaneous true and complement edges at every switch: 0.84 LSB. A binary tree
+with 1.5/0.35 um pfets at every level and ideal complements of each pin: 0.53 LSB, left by the
+carries. A Gray-ordered tree (leaf j at the tap of the code whose Gray code is j, a level for each
+Gray bit) with ideal drive: 0.71 LSB, 0.17 LSB with 1.5/0.35 um pfets in the top two levels. The
+same tree driven by kit buf_4 and inv_4 cells one stage apart: 1.9 LSB. 1 pF added on trim: 0.49 LSB
+but 46 ns to settle. With a Gray decode inside the dac (xor of neighbouring code pins, no filter)
+and an inverter pair for each select: 0.98 to 1.18 LSB, because at a carry the decode passed a far
+code while the code pins crossed VDD/2 apart; a 40 kOhm, 40 fF filter on each Gray bit removed it.
+Fast select drivers then left 1.0 LSB where the true and the complement line of the top level
+crossed about 60 ps apart with edges of about 0.1 ns; series resistors on the select lines brought
+that to 0.41 LSB. With the tree's pfets at 4/0.35 um and nfets at 2/0.15 um the steps jumped up to
+1.0 LSB at tt and 2.4 LSB at ff_hot: a level that hands over is open on both sides for a moment,
+and the released charge (the pfet's larger than the nfet's) reaches trim from any level. pfets of
+0.86/0.35 um (the nfet's gate area) brought every corner under 0.15 LSB, but the top codes took
+73 ns to settle at ss_cold; 5/0.15 and 2.14/0.35 um (equal areas, both wider) settle in 31 ns.
+With two inverters on each pin, a pass-gate xor and two inverters after the filter, ngspice's
+Newton iteration failed at 2 of the 32 static codes at ss_cold, and in the dac bench a transient
+fallback did not end within 15 minutes. A single aoi22 decode and one inverter after the filter
+converge at all 32 codes at tt, ss_cold and ff_hot (a static sweep driven by kit buffers; the dac
+bench's own sweep still takes three of its ss_cold points from the transient fallback, with its
+code inputs on their levels). A weak cross-coupled pair on the two polarities of each select
+driver gave 0.24 LSB at ff_hot but brought the Newton failures back (the dac bench's fallback at
+ss_cold ran past 11 minutes); it was left out, and the split's pass gate was made smaller than
+its inverter (0.42/0.64 um against 1/1.5 um, from 0.65/1.0 against 0.65/2.0 um), which took
+ff_hot from 0.51 to 0.28 LSB.
+
+Fix (commit 9fa4be2): the Gray-ordered tree with 5/0.15 and 2.14/0.35 um switches at every level;
+on each code pin one small inverter; for each Gray bit an aoi22 xnor of neighbouring pins, 20 kOhm
+and 40 fF, an inverter, an inverter and a pass gate for the two polarities, and a driver for each
+select line through 12 to 62 kOhm of res_high_po. The code pins stay binary, so the logic, the
+bridge and the model are unchanged. Worst step 0.26, 0.27 and 0.28 LSB at tt, ss_cold and ff_hot,
+settling to 0.1 LSB within 13.3, 30.1 and 14.3 ns; 0.250, 0.272 and 0.282 LSB with reltol and
+chgtol tightened by ten. A deglitching hold switch at trim was not taken: it must open before the
+code moves and close after the tree has settled, and the logic gives no such timing (the code
+leaves the same flops, at the same edge, as the half-phase enables); it would also add its own
+charge at trim and a switch in series with the sensor.
 
 ## Difference stage and rectifier
 
