@@ -262,9 +262,9 @@ Gray bit leaves its decode gate (an aoi22, the same gate for bit 4 with its inpu
 the next inverter's threshold. A pass gate and an inverter of about the same delay split it into
 true and complement, and each select line is driven through a res_high_po resistor sized to its
 gate load (12 to 62 kOhm), so that the two lines of a level move as mirror images and their sum
-stays near VDD while the level hands over. Every transmission gate of the
-tree has an nfet and a pfet of equal gate area (lvt 5/0.15 and 2.14/0.35 um), so the channel
-charge that one gate releases and the other absorbs cancels at trim. The code path adds 100
+stays near VDD while the level hands over. Every transmission gate of the tree has an nfet and a
+pfet of equal gate area (lvt 5/0.15 and 2.14/0.35 um), so the channel charge that one gate
+releases and the other absorbs cancels at trim. The code path adds 100
 transistors, 15 resistors and five 4 x 4 um MIM capacitors to the dac. In the carry bench below
 (the same netlist with these nodes saved) the first select line crosses VDD/2 1.2 to 3.8 ns after
 the first code pin, the select edges take 1.0 to 3.9 ns from 10 to 90% (level 4 to level 0), and
@@ -310,9 +310,9 @@ The dac bench on commit 9fa4be2, nominal sample:
 | ss_cold | 0.0506 | 40.2 | 9.05 |
 | ff_hot | 0.0989 | 15.2 | 13.48 |
 
-Against the binary tree (CI run on commit 0d51a29) the supply current rises by 0.23 uA at tt and
-0.30 uA at ff_hot, and the settling at ss_cold from 37.6 to 40.2 ns (code 31, where the smaller
-pfets carry the top taps). At ss_cold the bench's static sweep finds three of its operating
+Against the binary tree (the same bench on commit d955db1: 10.84 and 13.18 uA, 37.6 ns at ss_cold)
+the supply current rises by 0.23 uA at tt and 0.30 uA at ff_hot, and the settling at ss_cold
+lengthens to 40.2 ns (code 31, where the smaller pfets carry the top taps). At ss_cold the bench's static sweep finds three of its operating
 points by ngspice's transient fallback, with the code inputs on their levels. The estimated area
 (Area, below) grows from 21382 to 24420 um2. The search bench at tt with +37 mV (commit 9fa4be2)
 ends on code 11 with a code error of 0 after 7 decisions, and reads 143.78 uA during calibration
