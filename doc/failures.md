@@ -119,7 +119,7 @@ at ff_hot. Skewed bits passed intermediate codes on a carry. And on a binary car
 selected branch of the tree sat at another tap (at 24 -> 23 the branch for 23 held tap 16), and its
 charge was shared with trim.
 
-Trials, all at tt on the carry deck unless named. Ideal simultaneous code edges of 0.1 ns: 1.30 LSB
+Trials, on hand copies of the carry deck outside signoff, at tt unless named. Ideal simultaneous code edges of 0.1 ns: 1.30 LSB
 (24 -> 23). Ideal simultaneous true and complement edges at every switch: 0.84 LSB. A binary tree
 with 1.5/0.35 um pfets at every level and ideal complements of each pin: 0.53 LSB, left by the
 carries. A Gray-ordered tree (leaf j at the tap of the code whose Gray code is j, a level for each
@@ -153,9 +153,9 @@ select line through 12 to 62 kOhm of res_high_po. The code pins stay binary, so 
 bridge and the model are unchanged. Worst step 0.26, 0.27 and 0.28 LSB at tt, ss_cold and ff_hot,
 settling to 0.1 LSB within 13.3, 30.1 and 14.3 ns; 0.250, 0.272 and 0.282 LSB with reltol and
 chgtol tightened by ten. A deglitching hold switch at trim was not taken: it must open before the
-code moves and close after the tree has settled, and the logic gives no such timing (the code
-leaves the same flops, at the same edge, as the half-phase enables); it would also add its own
-charge at trim and a switch in series with the sensor.
+code moves and close after the tree has settled, and the present logic gives no signal that leads
+the code (the code changes at a rising clock edge, with the half-phase enables of that edge); it
+would also add its own charge at trim and a switch in series with the sensor.
 
 ## Difference stage and rectifier
 
