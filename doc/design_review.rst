@@ -245,3 +245,15 @@ it.
        10 ns, with node sets that start the bias and clear both output latches.
      - ``make search-sweep`` on commit d84f677: ten offsets at tt, the longest run 1.47 times the
        median (datasheet, Calibration over offset); the search rows at three corners in CI.
+   * - 14
+     - The trim code at a carry: trim leaves the span of the two codes by up to 3.0 LSB at tt
+       and 4.9 LSB at ff_hot for 7 to 15 ns after a one-code step. The logic's code bits leave
+       flops of one edge; the dac's switches take unbalanced charge from slow code edges against
+       their local complements, skewed bits pass other codes, and on a binary carry the new
+       branch sits at another tap (Bias and dac, "Trim node jumps at a code step").
+     - The dac's tree in Gray order, each level switched by a Gray bit decoded inside the dac from
+       the binary pins, through a glitch filter and true and complement drivers whose select
+       lines move as mirror images through series resistors; nfets and pfets of equal gate area
+       in the tree. Worst step 0.26, 0.27 and 0.28 LSB at tt, ss_cold and ff_hot (commit 9fa4be2).
+     - carry bench at three corners (rows trim_glitch_lsb and trim_step_settle; datasheet, Trim
+       node at a code step), converged with reltol and chgtol tightened by ten; dac bench.
