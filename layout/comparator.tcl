@@ -369,8 +369,8 @@ vw m1 [tx XPR s] [ty XPR s] $yAvdd 0.23
 vstack [tx XPR d] [ty XPR d]
 via3 [tx XPR d] [ty XPR d]
 m3pad [tx XPR d] [ty XPR d]
-vw m4 [tx XPR d] [ty XPR d] 31.6 0.3
-hw m4 31.6 [tx XPR d] 55.4 0.3
+vw m4 [tx XPR d] [ty XPR d] 33.8 0.3
+hw m4 33.8 [tx XPR d] 55.4 0.3
 foreach i {0 1} {vw m1 [tx XMB d $i] $ybg [ty XMB d $i] 0.23}
 foreach n {XPT XMB XMT} {
     foreach pt $T($n,s) {vw m1 [lindex $pt 0] [lindex $pt 1] $yAvdd 0.23}
@@ -398,13 +398,13 @@ foreach x {15.4 17.0 19.0 21.0 23.0 26.3} {vstack $x $Ay1}
 
 # ---- preamp and latch in a p+ ring right of the OTA, mirrored about xb
 set xb 37.2
-set Bx1 29.8; set Bx2 44.6; set Rx2 58.2
+set Bx1 29.8; set Bx2 44.6; set Rx2 58.2; set By2 33.2
 set yBvss 12.0
 set ybng 13.55
 set ybpg 15.15
 set ybm 14.35
 set yBvdd1 17.0
-set yLI 20.6
+set yLI 19.2
 set yPI 26.6
 set yBvdd2 30.0
 # o1 and o2 run on two heights, lo beside the latch's vss rail and hi under strb_b's track. Each
@@ -478,14 +478,14 @@ track $B(out) 28.5 [tx XPI1b gt]
 track $B(inn) 29.3 $xb
 
 # latch input pair under it, same pattern: LI1 outer (gate g2), LI2 inner (gate g1), on the stored
-# nodes; its inner drains too are two diffusions, here 1.6 um apart, so that their drops to x2
+# nodes; its inner drains too are two diffusions, here 2 um apart, so that their drops to x2
 # clear LT's drain riser on the axis
-set dli 0.8
-set pli 0.79
-dev XLI1a $plvt [expr {$xb - 1.5 * $pli - $dli}] $yLI 1.5 0.5 topc 1 botc 0
-dev XLI2a $plvt [expr {$xb - 0.5 * $pli - $dli}] $yLI 1.5 0.5 topc 1 botc 0 flip 1
-dev XLI2b $plvt [expr {$xb + 0.5 * $pli + $dli}] $yLI 1.5 0.5 topc 1 botc 0
-dev XLI1b $plvt [expr {$xb + 1.5 * $pli + $dli}] $yLI 1.5 0.5 topc 1 botc 0 flip 1
+set dli 1.0
+set pli 1.29
+dev XLI1a $plvt [expr {$xb - 1.5 * $pli - $dli}] $yLI 3 1 topc 1 botc 0
+dev XLI2a $plvt [expr {$xb - 0.5 * $pli - $dli}] $yLI 3 1 topc 1 botc 0 flip 1
+dev XLI2b $plvt [expr {$xb + 0.5 * $pli + $dli}] $yLI 3 1 topc 1 botc 0
+dev XLI1b $plvt [expr {$xb + 1.5 * $pli + $dli}] $yLI 3 1 topc 1 botc 0 flip 1
 hw m1 [ty XLI2a gt] [tx XLI2a gt] [tx XLI2b gt] 0.23
 foreach n {XLI1a XLI1b} {drop [t $n gt] [xy g2 [tx $n gt]] h}
 # LI2's gate strap rises to g1 at two points 1 um either side of the axis, clear of the crossing
@@ -499,7 +499,7 @@ drop [t XLI1a s] $B(ts)
 drop [t XLI1b s] $B(ts)
 # p1's and p2's tracks, and g1's and g2's, cross on the axis and run on into the storage bay
 # right of the latch; p1 starts as far left of the axis as p2 runs right of it inside the ring
-cross p2 p1 [tx XPI1a d] 53.3 30.5 54.1
+cross p2 p1 [tx XPI1a d] 55.5 30.5 55.5
 cross g2 g1 [tx XLI1a gt] 48.8 [expr {$xb - 1.6}] 48.2
 # the shield over the p tracks, tied to the ring at both ends
 track $B(pshield) $Bx1 $Bx2
@@ -621,34 +621,34 @@ via2 [tx XPX2 gb] 10.3
 via2 $xp1 10.3
 hw m3 10.3 $xp1 [tx XPX2 gb] 0.3
 
-set xco 50.8; set yco2 17.6; set yco1 27.85
+set xco 51.2; set yco2 16.7; set yco1 28.85
 foreach {name y} [list co2 $yco2 co1 $yco1] {
     load cap_$name
     set p [sky130::${capm}_defaults]
-    dict set p w 5
-    dict set p l 5
+    dict set p w 7
+    dict set p l 7
     sky130::${capm}_draw $p
     load $top
     box values 0 0 0 0
     getcell cap_$name child 0 0 parent [f $xco]um [f $y]um
 }
 # bottom plates: p1 steps up into CO1's, p2 down into CO2's
-vw m3 54.1 $B(phi) [expr {$yco1 - 2.6}] 0.34
-vw m3 $xp2 $B(plo) [expr {$yco2 + 2.6}] 0.34
+vw m3 55.5 $B(phi) [expr {$yco1 - 3.6}] 0.34
+vw m3 55.5 $B(plo) [expr {$yco2 + 3.6}] 0.34
 # top plates: g1 up into CO1's m4, g2 down into CO2's
 via3 48.2 $B(ghi)
-vw m4 48.2 $B(ghi) [expr {$yco1 - 2.1}] 0.3
+vw m4 48.2 $B(ghi) [expr {$yco1 - 3.1}] 0.3
 via3 48.8 $B(glo)
-vw m4 48.8 $B(glo) [expr {$yco2 + 2.1}] 0.3
+vw m4 48.8 $B(glo) [expr {$yco2 + 3.1}] 0.3
 
 # storage switches, source (pref) west, drain (g) east; g comes on m4 round the bottom plates'
 # m4 strips, az on m2 from the east to the gate pads above
-set xsg 56.3
-set ysg2 [expr {$yco2 + 3.8}]
-set ysg1 [expr {$yco1 - 3.2}]
-dev XSG2 $nfet $xsg $ysg2 0.42 0.15 topc 1 botc 0 flip 1
-dev XSG1 $nfet $xsg $ysg1 0.42 0.15 topc 1 botc 0 flip 1
-foreach {n y0} [list XSG2 [expr {$yco2 + 2.1}] XSG1 [expr {$yco1 - 2.1}]] {
+set xsg 57.0
+set ysg2 [expr {$yco2 + 4.9}]
+set ysg1 [expr {$yco1 - 3.65}]
+dev XSG2 $nlvt $xsg $ysg2 0.42 0.15 topc 1 botc 0 flip 1
+dev XSG1 $nlvt $xsg $ysg1 0.42 0.15 topc 1 botc 0 flip 1
+foreach {n y0} [list XSG2 [expr {$yco2 + 3.1}] XSG1 [expr {$yco1 - 3.1}]] {
     set yd [ty $n d]
     set yy [expr {$yd - 0.6}]
     vw m4 50.0 $y0 $yy 0.3
@@ -665,14 +665,14 @@ foreach {n y0} [list XSG2 [expr {$yco2 + 2.1}] XSG1 [expr {$yco1 - 2.1}]] {
     hw m2 [ty $n gt] [tx $n gt] 58.9
 }
 # pref: the switches' sources, PRD's drain, and up over the rings on m4 to PR in the bias row
-vw m2 55.4 $ysg2 31.6
+vw m2 55.4 $ysg2 33.8
 via1 [tx XPRD d] $yN2
 vw m2 [tx XPRD d] $yN2 15.0
 hw m2 15.0 [tx XPRD d] 55.4
 vw m2 55.4 15.0 $ysg2
-via2 55.4 31.6
-via3 55.4 31.6
-m3pad 55.4 31.6
+via2 55.4 33.8
+via3 55.4 33.8
+m3pad 55.4 33.8
 
 # out and inn cross between the rings
 riser 28.5 $U(out) $B(out)
@@ -682,7 +682,7 @@ taph p $yBvss $Bx1 $Bx2 0.45
 taph n $yBvdd1 32.4 42.0
 taph n $yBvdd2 32.4 42.0
 rect nwell 32.2 14.75 42.2 30.35
-ring p $Bx1 $Ay1 $Rx2 $Ay2
+ring p $Bx1 $Ay1 $Rx2 $By2
 hw m1 12.0 $Ax2 $Bx1 0.48
 
 # ---- bus between the drive rows and the rings, then supplies
@@ -806,7 +806,7 @@ foreach {net layer x y} [list \
         pts metal3 10.0 $ypts \
         g1 metal3 46.0 $B(ghi) \
         g2 metal3 46.0 $B(glo) \
-        pref metal4 20.0 31.6 \
+        pref metal4 20.0 33.8 \
         p1 metal3 33.0 [xy p1 33.0] \
         p2 metal3 41.4 [xy p2 41.4] \
         x1 metal3 33.0 [xy x1 33.0] \

@@ -239,13 +239,13 @@ C {lab_pin.sym} 340 1200 0 0 {name=l148 lab=strb_b}
 C {lab_pin.sym} 380 1170 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 380 1200 0 1 {name=l150 lab=vdd}
 T {weak latch tail: slow first phase, small kick} 400 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1200 0 0 {name=LI1 W=3 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1200 0 0 {name=LI1 W=6 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 1230 0 1 {name=l151 lab=x1}
 C {lab_pin.sym} 700 1200 0 0 {name=l152 lab=g2}
 C {lab_pin.sym} 740 1170 0 1 {name=l153 lab=ts}
 C {lab_pin.sym} 740 1200 0 1 {name=l154 lab=vdd}
-T {latch pair on the stored nodes; its offset divided by gains near 60 to 290} 760 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1200 0 0 {name=LI2 W=3 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {latch pair on the stored nodes, large for its own offset; divided by the gain ahead} 760 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1200 0 0 {name=LI2 W=6 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 1230 0 1 {name=l155 lab=x2}
 C {lab_pin.sym} 1060 1200 0 0 {name=l156 lab=g1}
 C {lab_pin.sym} 1100 1170 0 1 {name=l157 lab=ts}
@@ -383,21 +383,21 @@ C {lab_pin.sym} 340 2000 0 0 {name=l244 lab=p1}
 C {lab_pin.sym} 380 2030 0 1 {name=l245 lab=vss}
 C {lab_pin.sym} 380 2000 0 1 {name=l246 lab=vss}
 T {cross-coupled load} 400 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 2000 0 0 {name=CO1 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 2000 0 0 {name=CO1 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 720 1970 0 1 {name=l247 lab=g1}
 C {lab_pin.sym} 720 2030 0 1 {name=l248 lab=p1}
-T {output offset storage: 50 fF against the latch pair's 15 fF} 760 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 2000 0 0 {name=CO2 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {output offset storage: 100 fF against the latch pair's 50 fF} 760 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 2000 0 0 {name=CO2 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1080 1970 0 1 {name=l249 lab=g2}
 C {lab_pin.sym} 1080 2030 0 1 {name=l250 lab=p2}
 T {output offset storage} 1120 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 2000 0 0 {name=SG1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2000 0 0 {name=SG1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 1970 0 1 {name=l251 lab=g1}
 C {lab_pin.sym} 1420 2000 0 0 {name=l252 lab=az}
 C {lab_pin.sym} 1460 2030 0 1 {name=l253 lab=pref}
 C {lab_pin.sym} 1460 2000 0 1 {name=l254 lab=vss}
-T {opens with az, before the az switch} 1480 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2000 0 0 {name=SG2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {lvt: pref with its body effect at ss_cold; opens with az, before the az switch} 1480 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2000 0 0 {name=SG2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1970 0 1 {name=l255 lab=g2}
 C {lab_pin.sym} 1780 2000 0 0 {name=l256 lab=az}
 C {lab_pin.sym} 1820 2030 0 1 {name=l257 lab=pref}
