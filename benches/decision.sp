@@ -87,6 +87,8 @@ xlogic vddl 0 clk rst_n start q_dec q_sign code4 code3 code2 code1 code0
 * and both comparators' output latches low, as the logic's reset leaves its own inputs, so that
 * the event-driven logic finds nothing new after the first operating point
 .nodeset v(q_dec)=0 v(xdut.xdec.qb)={vdd} v(q_sign)=0 v(xdut.xsign.qb)={vdd}
+* the comparators' storage plates float while their auto-zero is off: started near pref
+.nodeset v(xdut.xdec.g1)={0.37*vdd} v(xdut.xdec.g2)={0.37*vdd} v(xdut.xsign.g1)={0.37*vdd} v(xdut.xsign.g2)={0.37*vdd}
 
 .options klu
 .tran 5n 4430n

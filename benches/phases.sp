@@ -65,6 +65,8 @@ xdut vdd 0 f t h0 h1 h2 h3 h4 h5 h6 h7 sgn_b 0 q_sign q_dec nevtrim_decision
 + v(xdut.xstage.pb)={vdd-1.3} v(xdut.xstage.vpc)={vdd-0.9}
 .nodeset v(q_dec)=0 v(xdut.xdec.qb)={vdd} v(q_sign)=0 v(xdut.xsign.qb)={vdd}
 .nodeset v(h0)={vdd} v(h1)=0 v(h2)=0 v(h3)=0 v(h4)=0 v(h5)=0 v(h6)=0 v(h7)=0
+* the comparators' storage plates float while their auto-zero is off: started near pref
+.nodeset v(xdut.xdec.g1)={0.37*vdd} v(xdut.xdec.g2)={0.37*vdd} v(xdut.xsign.g1)={0.37*vdd} v(xdut.xsign.g2)={0.37*vdd}
 
 * trapezoidal integration lost edges of the kit flip-flops at ff_hot in this circuit
 .options klu method=gear

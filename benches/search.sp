@@ -59,6 +59,8 @@ xlogic vddl 0 clk rst_n start q_dec q_sign code4 code3 code2 code1 code0
 + v(xdut.xdecision.xstage.nb)=0.59 v(xdut.xdecision.xstage.pb)={vdd-1.3} v(xdut.xdecision.xstage.vpc)={vdd-0.9}
 * and both comparators' output latches low, as the logic's reset leaves its own inputs
 .nodeset v(q_dec)=0 v(xdut.xdecision.xdec.qb)={vdd} v(q_sign)=0 v(xdut.xdecision.xsign.qb)={vdd}
+* the comparators' storage plates float while their auto-zero is off: started near pref
+.nodeset v(xdut.xdecision.xdec.g1)={0.37*vdd} v(xdut.xdecision.xdec.g2)={0.37*vdd} v(xdut.xdecision.xsign.g1)={0.37*vdd} v(xdut.xdecision.xsign.g2)={0.37*vdd}
 
 .options klu
 .tran 5n 10300n

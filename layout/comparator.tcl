@@ -583,11 +583,11 @@ cross x1 x2 [tx XLR3 d] [tx XLI1b d] [tx XLI1a d] [tx XLR4 d]
 # n rows over a vss tap, then CO2 and CO1 (bottom plates p2 and p1 on m3, top plates g2 and g1
 # on m4), the storage switches beside them
 set yN1 11.75; set yNt 12.75; set yN2 13.75
-dev XPX1 $nlvt 48.6 $yN1 0.42 3.35 topc 0 botc 1
-dev XPX2 $nlvt 54.0 $yN1 0.42 3.35 topc 0 botc 1 flip 1
+dev XPX1 $nlvt 48.6 $yN1 0.42 3.85 topc 0 botc 1
+dev XPX2 $nlvt 54.0 $yN1 0.42 3.85 topc 0 botc 1 flip 1
 dev XPL1 $nlvt 47.8 $yN2 0.42 2.5 topc 1 botc 0
 dev XPL2 $nlvt 51.6 $yN2 0.42 2.5 topc 1 botc 0 flip 1
-dev XPRD $nlvt 55.5 $yN2 0.42 2.85 topc 1 botc 0
+dev XPRD $nlvt 55.5 $yN2 0.42 3.0 topc 1 botc 0
 taph p $yNt 45.9 [expr {$Rx2 + 0.145}]
 foreach n {XPX1 XPX2 XPL1 XPL2 XPRD} {vw m1 [tx $n s] [ty $n s] $yNt 0.23}
 # diodes: gate pad to drain on m1

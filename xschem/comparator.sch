@@ -371,13 +371,13 @@ C {lab_pin.sym} 1780 1800 0 0 {name=l236 lab=q}
 C {lab_pin.sym} 1820 1830 0 1 {name=l237 lab=vss}
 C {lab_pin.sym} 1820 1800 0 1 {name=l238 lab=vss}
 T {nand sr latch} 1840 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=PX1 W=0.42 L=3.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=PX1 W=0.42 L=3.85 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l239 lab=p1}
 C {lab_pin.sym} -20 2000 0 0 {name=l240 lab=p2}
 C {lab_pin.sym} 20 2030 0 1 {name=l241 lab=vss}
 C {lab_pin.sym} 20 2000 0 1 {name=l242 lab=vss}
-T {cross-coupled load, 0.75 of the diode: preamp gain 6 to 12} 40 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2000 0 0 {name=PX2 W=0.42 L=3.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {cross-coupled load, 0.65 of the diode: gain 4 to 6 extracted, settled in 50 ns at ss_cold} 40 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2000 0 0 {name=PX2 W=0.42 L=3.85 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 1970 0 1 {name=l243 lab=p2}
 C {lab_pin.sym} 340 2000 0 0 {name=l244 lab=p1}
 C {lab_pin.sym} 380 2030 0 1 {name=l245 lab=vss}
@@ -409,7 +409,7 @@ C {lab_pin.sym} -20 2200 0 0 {name=l260 lab=ib}
 C {lab_pin.sym} 20 2170 0 1 {name=l261 lab=vdd}
 C {lab_pin.sym} 20 2200 0 1 {name=l262 lab=vdd}
 T {replica of one preamp half at half its current} 40 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2200 0 0 {name=PRD W=0.42 L=2.85 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2200 0 0 {name=PRD W=0.42 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 2170 0 1 {name=l263 lab=pref}
 C {lab_pin.sym} 340 2200 0 0 {name=l264 lab=pref}
 C {lab_pin.sym} 380 2230 0 1 {name=l265 lab=vss}

@@ -302,12 +302,30 @@ the other pins along the bottom, and the power straps over the rows. The flow pl
 
 | cell | what | supply current at tt |
 |---|---|---|
-| comparator (two) | pfet lvt OTA with a 0.29 pF auto-zero capacitor and an nmos switch with half-size dummies; diode-loaded preamp; StrongARM latch with a weak tail; NAND latch | 16 uA each |
+| comparator (two) | pfet lvt OTA with a 0.29 pF auto-zero capacitor and an nmos switch with half-size dummies; preamp with lvt diode and cross-coupled loads (0.75 of the diode), its output offset stored on two 0.1 pF MIM capacitors reset to a replica load's level in auto-zero; StrongARM latch with a weak tail; NAND latch | 16 uA each, and 0.75 uA in the replica |
 | diffstage | source-degenerated lvt nmos pair (bodies on their sources), folded through lvt pmos cascodes into 15.3 kOhm res_high_po loads at VDD/3, current-source level shift | 75 uA |
 | rectifier | lvt transmission gates, two 0.26 pF flying MIM capacitors, read nodes with 27 fF MIM each, one 0.42 um gate from each read node to the decision comparator's input | - |
 | dac | 5-bit res_high_po string, lvt transmission-gate tree in Gray order, 11 pF at the ends of the tap section; Gray decode, glitch filters and matched select drivers on the code pins | 11.1 uA |
 | bias | beta multiplier with start-up, three 5 uA sinks, res_high_po ladder for vcm = VDD/3 and vr = 0.3 VDD (22 pF on vr) | 23 uA |
 | phases | kit standard cells: half-phase decode, one delay cell per hand-over, switch drivers (226 transistors) | (in the total) |
+
+### Comparator offset
+
+The auto-zero stores the OTA's offset on its 0.29 pF capacitor with the OTA as a unity follower.
+The preamp behind it is then balanced, and whatever it still delivers (its own offset times its
+gain) is stored on two 0.1 pF capacitors between the preamp's outputs and the latch pair's gates:
+in auto-zero the latch-side plates sit on pref, the level of a replica of one preamp half, through
+two lvt switches that open with az, one gate delay before the OTA's feedback switch. The latch's
+own offset is not stored; it reaches the input divided by the OTA's gain and the preamp's, which
+the preamp's cross-coupled loads raise to 5 to 9. The table gives both gains, their product, the
+latch's own trip at its inputs, and its share of the threshold at the comparator's input, over 30
+mismatch samples of the extracted comparator alone with ideal drives on the decision comparator's
+timing (bench comp_gain). The comparator's own configuration holds that share at tt (row
+comparator_latch_share, sigma at most 0.2 mV), the memory of the last decision (comparator_memory,
+within 0.25 mV at every corner) and the spread of its own threshold (comparator_own_offset_sigma).
+
+<!-- begin latch -->
+<!-- end latch -->
 
 ## Trim node at a code step
 
