@@ -257,3 +257,26 @@ it.
        in the tree. Worst step 0.26, 0.27 and 0.28 LSB at tt, ss_cold and ff_hot (commit 9fa4be2).
      - carry bench at three corners (rows trim_glitch_lsb and trim_step_settle; datasheet, Trim
        node at a code step), converged with reltol and chgtol tightened by ten; dac bench.
+   * - 15
+     - The comparator at ff_hot, and the second round's finding 11: the latch's offset (a trip
+       near 26 mV) reached the input divided by 0.82 x 8.8 at ff_hot, comp_offset read sigma 2.40
+       mV there, and the 3 mV decision failed in nine samples of 30; a gain of 30 ahead of the
+       latch would still have left 0.58 mV (Decision threshold, "The latch's offset reached the
+       input through a gain of 7 at ff_hot").
+     - Output offset storage between the preamp and the latch: 0.1 pF capacitors whose latch-side
+       plates sit on a replica load's level in auto-zero, through lvt switches that open with az;
+       cross-coupled preamp loads at 0.65 of the diode; a larger latch pair. The latch's own offset
+       is divided by the gain ahead of it, not stored.
+     - In CI, signoff/comparator.toml: comparator_latch_share (sigma at most 0.2 mV at tt),
+       comparator_memory (every corner), comparator_own_offset_sigma, and the planted fault
+       storage_switch_open that comparator_memory must catch. Outside CI, ``make mismatch``: the
+       latch's share at three corners and five crossings, comp_offset and the decision at 3 mV
+       over 30 samples (datasheet, Comparator offset and Mismatch).
+   * - 16
+     - ``make calibrate`` ran +37 mV at tt and nothing else.
+     - OFFSET_MV, CORNER, VDD and TEMP, each checked before anything is simulated; the run prints
+       the final code, the decisions, the code error and the supply current, and draws the
+       calibration under build/.
+     - tests/test_calibrate.py (good values, each bad kind, both edges of each range); the
+       calibrations on commits 5eea1f4 and d84f677 named in the datasheet (One calibration by
+       hand).

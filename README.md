@@ -74,7 +74,9 @@ Figures of CI run of 2026-12-21 on commit 0d51a29, from `signoff run signoff/nev
 <!-- end results -->
 
 The drawn comparator on its own (signoff/comparator.toml: DRC, LVS and extraction of its layout,
-the auto-zero loop's phase margin, its own residual offset, and the planted layout fault):
+the auto-zero loop's phase margin, its own residual offset and that offset's spread over 30
+samples, the latch's share of it, the memory of its last decision, the planted layout fault, and
+the planted fault of storage switches that never close, which the memory row must catch):
 
 <!-- begin comparator -->
 Figures of CI run of 2026-12-21 on commit 0d51a29, from `signoff run signoff/comparator.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
@@ -144,7 +146,7 @@ transistors' at tt. Longer records run through the model outside CI:
 runs offsets from -140 to +140 mV at three corners and three supplies and writes the datasheet's
 model table and doc/model_yield.png. `make steps` runs the decision bench's nominal sample at
 step sizes from 1 to 8 mV at three corners and writes the datasheet's margin table and
-doc/margin_steps.png; `make mismatch` and `make crossings` write the mismatch and crossing tables. The planted fault tests/faults/read_cap_mismatch.patch (Ca's
+doc/margin_steps.png; `make mismatch` and `make crossings` write the mismatch and crossing tables (`make mismatch` also runs the comparator's comp_gain bench over 30 samples at three corners and five crossings, for the datasheet's table of the latch's share). The planted fault tests/faults/read_cap_mismatch.patch (Ca's
 read-node capacitor drawn four times too large) must fail model_yield.
 
 The whole landing check, as CI runs it: `bash .ci/run`.

@@ -441,7 +441,9 @@ Figures of CI run of 2026-12-21 on commit 0d51a29, from `signoff run signoff/nev
 <!-- end figures -->
 
 The drawn comparator on its own (signoff/comparator.toml: DRC, LVS and extraction of its layout,
-the auto-zero loop's phase margin, its own residual offset, and the planted layout fault):
+the auto-zero loop's phase margin, its own residual offset and that offset's spread over 30
+samples, the latch's share of it, the memory of its last decision, the planted layout fault, and
+the planted fault of storage switches that never close, which the memory row must catch):
 
 <!-- begin comparator -->
 Figures of CI run of 2026-12-21 on commit 0d51a29, from `signoff run signoff/comparator.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.

@@ -1087,6 +1087,64 @@ about 0.1 mV. Not run after the change: the decision at 3 mV over 30 samples at 
 30-sample rows at ss_cold and ff_hot (comp_offset's among them), the search and powerup benches
 at ss_cold and ff_hot, the crossings, and the whole configuration.
 
+**The latch's offset reached the input through a gain of 7 at ff_hot.** comp_offset read sigma
+2.40 mV at ff_hot (Mismatch, commit 87f1b8d). On the schematic with ideal drives (the comparator
+alone, decks of the comp_gain kind run by hand outside signoff, 30 samples, strobe 48.5 ns after
+compare) the comparator's own threshold read sigma 0.49, 0.39 and 1.05 mV at tt, ss_cold and
+ff_hot, the gain ahead of the latch (OTA times preamp) was 50, 66 and 20, and the trip at the
+latch's inputs (p1 - p2 at the threshold, the preamp's offset times its gain with the latch's own)
+had a sigma of 15 to 17 mV. The preamp's offset was no more stored than the latch's.
+
+Trials, each on the schematic, nominal and 30 samples at ff_hot unless named:
+
+| trial | gain ahead of the latch, ff_hot | trip at the latch's inputs, sigma (mV) | threshold sigma, tt / ff_hot (mV) |
+|---|---|---|---|
+| as drawn | 20 | 16.2 | 0.49 / 1.05 |
+| output offset storage (OOS): 50 fF capacitors from p1 and p2 to the latch pair's gates, those reset to vss in auto-zero | 20 | 67 to 101 | 2.71 / 3.52 |
+| OOS, gates reset to pref, a replica of one preamp half (lvt diode loads 1/6 um) | 20 | 9.3 (tt) / 12.8 | 0.27 / 0.65 |
+| the same, latch pair 4/0.7 um and its cross-coupled pairs doubled | 19 | 5.9 | - / 0.36 |
+| OOS, replica, lvt diode loads with cross-coupled loads of 0.65 and 0.75 of them, L = 6 um | 45, 59 | 13.3 | - / 0.34, 0.26 |
+| the same with short loads (0.42/2.5 um diode, 0.42/3.35 um cross): the long loads' 100 fF on p1 and p2 left the preamp unsettled at the strobe | 78 | 11.0 | 0.10 / 0.19 |
+
+With the latch's gates reset to vss the latch pair runs with its gates at 0 V and decides far less
+sharply. Output offset storage takes the preamp's offset out and leaves the latch's own, which
+the cross-coupled loads then divide by a larger gain.
+
+Extracted, that design (commit 817510d) read an OTA gain of 7.5 at ff_hot against 10.4 on the
+schematic, even with a strobe 500 ns after compare. Part of it is 3.4 fF of wiring between inn and
+out, which feeds the OTA's output back onto its held node: removed from a copy of the extracted
+netlist it gives 8.2, and 8.7 with every wiring capacitance removed. The rest lies in the devices
+as drawn (the quad's halves of 1 um where the schematic has one 2 um device, the extracted
+junctions) and was not traced further. With the preamp's gain near 6, the latch's
+share of the threshold (its trip over the gain ahead of it) read sigma 0.28 mV over 30 samples
+at ff_hot (comp_gain, 48.5 ns), 0.25 mV with the decision comparator's 98.5 ns. The mirror at
+L = 2 um with the same W/L gave no gain on the schematic (10.4 at ff_hot) and was not kept. The
+latch pair at 6/1 um with 100 fF storage capacitors (commit 83b6a1e) brought the trip's
+sigma from 13.8 to 8.3 mV and the share to 0.19 mV at ff_hot (storage switches still of
+standard threshold in that run).
+
+Two failures on the way. At ss_cold the storage switches, nfet_01v8 passing pref (0.73 V), were
+off with their body effect, so the latch's gates kept the last strobe's kick: the threshold after
+a decision high stood 0.81 mV above that after a decision low (comp_memory). The switches are lvt
+(0.06 mV). And at ss_cold the sign comparator decided an "after" value of -4 mV wrong in samples 2
+and 17 of 30 (the decision bench at step_mv = 3, case 8, held difference -3.9 and -4.1 mV): with
+loads at 0.75 the preamp sat 100 mV from balance in auto-zero in sample 2, and its output was still
+moving at the strobe, 48 ns after the sign comparator's compare starts. Loads at 0.70 failed
+sample 17 still; at 0.65 (commit 75b05c6) both samples decide right, at the cost of a
+lower gain ahead of the latch (table under Comparator offset in the datasheet).
+
+The storage plates float whenever the auto-zero is off, also while the logic is in reset: the
+decision bench's transient operating point at ff_hot found no solution in sample 16 (timestep too
+small at the latch pair's drain). The benches that start the decision core from an operating point
+set its storage plates near pref (0.37 VDD).
+
+A first planted fault for the storage, its switches' gates tied low so that they never close,
+passed every row of the comparator's own configuration: each trial of comp_alone starts from an
+operating point taken in auto-zero, which stores the offset once more. The fault is caught by the
+comparator's memory of its last decision (comp_memory: 1.4 to 7.2 mV on the schematic with the
+switches open, against 0.06 mV). Switches returning the plates to vss passed the spread of the
+comparator's own threshold too (0.26 mV against the row's 0.3 mV) and were not kept as the fault.
+
 ## Search logic flow
 
 **The final report stopped on an unknown flag.** The first run of the flow ended in its final
