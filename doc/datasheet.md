@@ -597,17 +597,17 @@ the flow, takes a die of 69.2 x 69.2 um with 2196 um2 of standard cells (Search 
 implemented).
 
 <!-- begin area -->
-Written by doc/area.py. The comparator's area is drawn (signoff run signoff/comparator.toml, layout of commit a6d8e80); the others are estimates: their device footprints plus 21.9 um2 a device, what the drawn comparator adds to each of its devices.
+Written by doc/area.py. The comparator's area is drawn (signoff run signoff/comparator.toml on commit 75b05c6); the others are estimates: their device footprints plus 26.5 um2 a device, what the drawn comparator adds to each of its devices.
 
 | block | devices | device footprints (um2) | area (um2) | source |
 |---|---|---|---|---|
-| comparator (two) | 60 | 282 | 1597 each | drawn |
-| diffstage | 29 | 12645 | 13280 | estimate |
-| rectifier | 36 | 430 | 1219 | estimate |
-| dac | 293 | 17998 | 24420 | estimate |
-| bias | 44 | 20355 | 21319 | estimate |
-| phases | 44 kit cells | 233 (cell outlines) | 388 | estimate |
-| analog core, without the search logic | | | 63820 | estimate |
+| comparator (two) | 68 | 436 | 2236 each | drawn |
+| diffstage | 29 | 12645 | 13413 | estimate |
+| rectifier | 40 | 432 | 1491 | estimate |
+| dac | 293 | 17998 | 25754 | estimate |
+| bias | 44 | 20355 | 21520 | estimate |
+| phases | 50 kit cells | 256 (cell outlines) | 427 | estimate |
+| analog core, without the search logic | | | 67077 | estimate |
 <!-- end area -->
 
 ![comparator layout](comparator_layout.png)
