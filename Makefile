@@ -146,8 +146,8 @@ mismatch: all
 	-signoff sim benches/mismatch.toml decision --at step_mv=3 --samples 30 -j $(shell nproc) \
 		--out $(BUILD)/mismatch/decision
 	-signoff sim signoff/comparator.toml comp_gain --corner tt,ss_cold,ff_hot --samples 30 -j $(shell nproc) \
-		--out $(BUILD)/mismatch/gain
+		--out $(BUILD)/mismatch/latch/gain
 	-signoff sim benches/crossings.toml comp_gain --corner $(CROSSINGS) --samples 30 -j $(shell nproc) \
-		--out $(BUILD)/mismatch/gain_x
+		--out $(BUILD)/mismatch/latch/gain_x
 	python3 doc/mismatch.py $(BUILD)/mismatch "mismatch run of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
-	python3 doc/latch_share.py $(BUILD)/mismatch "mismatch run of $$(date +%F) on commit $$(git rev-parse --short HEAD)"
+	python3 doc/latch_share.py $(BUILD)/mismatch/latch "mismatch run of $$(date +%F) on commit $$(git rev-parse --short HEAD)"

@@ -19,7 +19,9 @@
 * With steps of 100 ns the event-driven logic's second operating point failed in some samples,
 * and over 10 us it failed in one sample at ff_hot where 5, 8 and 20 us solved it: the
 * comparators' inputs and the hold capacitors float there with every switch open, so which
-* sample needs a second operating point varies with the length (doc/failures.md).
+* sample needs a second operating point varies with the length (doc/failures.md). The supplies
+* ramp over its first 2 us: with them switched on at once, sample 22 at ff_hot found no solution
+* (timestep too small), and every one of the 93 runs solved with the ramp.
 *
 * Figures:
 *   wrong            decisions that differ from the expected one, read from q_dec just
@@ -95,7 +97,7 @@ xlogic vddl 0 clk rst_n start q_dec q_sign code4 code3 code2 code1 code0
 .save v(f) v(t) v(q_dec) v(q_sign) v(sgn_b) v(h7) v(vdd) v(xdut.rd_b) v(xdut.rd_a) v(xdut.vop) v(xdut.vom)
 
 .control
-optran 0 0 0 10n 8u 0
+optran 0 0 0 10n 8u 2u
 run
 let eft = v(f) - v(t)
 let dvo = v(xdut.vop) - v(xdut.vom)

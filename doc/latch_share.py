@@ -1,6 +1,6 @@
 """Writes the comparator's gain table of doc/datasheet.md from comp_gain runs over mismatch samples.
 
-    python3 doc/latch_share.py build/mismatch "mismatch run of 2026-12-22 on commit 0123abc"
+    python3 doc/latch_share.py build/mismatch/latch "mismatch run of 2026-12-22 on commit 0123abc"
 
 Reads every comp_gain run folder under the given folder (spec/comp_gain/CORNER_sample_N) and
 writes, for each corner: the samples, the mean gain of the OTA and of the preamp through the
