@@ -19,9 +19,10 @@
 * With steps of 100 ns the event-driven logic's second operating point failed in some samples,
 * and over 10 us it failed in one sample at ff_hot where 5, 8 and 20 us solved it: the
 * comparators' inputs and the hold capacitors float there with every switch open, so which
-* sample needs a second operating point varies with the length (doc/failures.md). The supplies
-* ramp over its first 2 us: with them switched on at once, sample 22 at ff_hot found no solution
-* (timestep too small), and every one of the 93 runs solved with the ramp.
+* sample needs a second operating point varies with the length (doc/failures.md). The same holds
+* for the comparators' storage plates, which float in reset: set at 0.37 VDD, sample 22 at ff_hot
+* found no solution (timestep too small); at 0.35 and 0.4 VDD, and at 0.37 VDD over 7 or 9 us,
+* every one of the configuration's 93 operating points solved.
 *
 * Figures:
 *   wrong            decisions that differ from the expected one, read from q_dec just
@@ -90,14 +91,14 @@ xlogic vddl 0 clk rst_n start q_dec q_sign code4 code3 code2 code1 code0
 * the event-driven logic finds nothing new after the first operating point
 .nodeset v(q_dec)=0 v(xdut.xdec.qb)={vdd} v(q_sign)=0 v(xdut.xsign.qb)={vdd}
 * the comparators' storage plates float while their auto-zero is off: started near pref
-.nodeset v(xdut.xdec.g1)={0.37*vdd} v(xdut.xdec.g2)={0.37*vdd} v(xdut.xsign.g1)={0.37*vdd} v(xdut.xsign.g2)={0.37*vdd}
+.nodeset v(xdut.xdec.g1)={0.4*vdd} v(xdut.xdec.g2)={0.4*vdd} v(xdut.xsign.g1)={0.4*vdd} v(xdut.xsign.g2)={0.4*vdd}
 
 .options klu
 .tran 5n 4430n
 .save v(f) v(t) v(q_dec) v(q_sign) v(sgn_b) v(h7) v(vdd) v(xdut.rd_b) v(xdut.rd_a) v(xdut.vop) v(xdut.vom)
 
 .control
-optran 0 0 0 10n 8u 2u
+optran 0 0 0 10n 8u 0
 run
 let eft = v(f) - v(t)
 let dvo = v(xdut.vop) - v(xdut.vom)

@@ -578,8 +578,8 @@ In these runs the comparator was extracted and carried its output offset storage
 3 mV is right in every sample at tt and ss_cold and in 29 of 30 at ff_hot, with at least 1.85, 1.91
 and 0.93 mV of held margin; sample 22 at ff_hot found no operating point in that run. Rerun by hand
 with the operating point taken over 5 us it decides every case right with 1.58 mV of margin; the
-decision bench now ramps its supplies over the operating point's first 2 us, under which all 93 runs
-of the configuration solve (benches/decision.sp). comp_offset, the whole threshold with the read path,
+decision bench now starts the storage plates at 0.4 VDD in place of 0.37 VDD, under which all 93
+operating points of the configuration solve (benches/decision.sp). comp_offset, the whole threshold with the read path,
 reads mean +0.33 mV and sigma 0.32 mV at ss_cold, mean -0.14 mV and sigma 0.87 mV at ff_hot (sigma
 2.40 mV before). At ff_hot most of that spread is the read path's: the decision bench's held
 differences put the read path's threshold at sigma 0.66 mV there (0.36 mV at tt, 0.14 mV at ss_cold,

@@ -1136,7 +1136,14 @@ lower gain ahead of the latch (table under Comparator offset in the datasheet).
 The storage plates float whenever the auto-zero is off, also while the logic is in reset: the
 decision bench's transient operating point at ff_hot found no solution in sample 16 (timestep too
 small at the latch pair's drain). The benches that start the decision core from an operating point
-set its storage plates near pref (0.37 VDD).
+set its storage plates near pref (0.37 VDD). With that, sample 22 at ff_hot found none. A ramp of
+the supplies over the operating point's first 2 us solved all 93 operating points of the decision
+bench, but the transient after it went wrong: in CI on commit afcdc70 86 of the 90 decision runs
+at 6 mV were wrong, with held differences of tens of millivolts and changes in |F-T| of 4.7 mV in
+place of 6 (the frames no longer where the bench expects them; not traced further). The
+decision bench sets the plates at 0.4 VDD instead, under which all 93 operating points solve (as at
+0.35 VDD, or at 0.37 VDD over 7 or 9 us: the operating point alone, by hand on the run folders of
+the mismatch run).
 
 A first planted fault for the storage, its switches' gates tied low so that they never close,
 passed every row of the comparator's own configuration: each trial of comp_alone starts from an
