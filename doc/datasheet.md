@@ -424,24 +424,24 @@ schematics), the model for model_yield, the RTL in Icarus for the logic rows, an
 sky130hd layout for the flow rows.
 
 <!-- begin figures -->
-Figures of CI run of 2026-12-21 on commit 0d51a29, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
+Figures of CI run of 2026-12-22 on commit 261ca52, from `signoff run signoff/nevtrim.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
 | Wrong decisions for changes in \|F-T\| of at least 6 mV at the channel input, in each of 30 mismatch samples at every corner (extracted comparator) | at most 0 | 0 |  | tt step_mv=6 sample 1 | met on the schematic |
 | Wrong decisions for changes in \|F-T\| of 3 mV at the channel input, every corner (extracted comparator) | at most 0 | 0 |  | tt step_mv=3 | met on the schematic (stretch) |
-| Rectifier symmetry \|\|+v\| - \|-v\|\| for F-T = +-v, v from 10 to 250 mV, referred to the channel input (schematic) | at most 2 | 0.90932 | mV | ss_cold | met on the schematic |
-| Phase margin of the comparator's auto-zero follower loop (extracted) | at least 55 | 85.919 | deg | ss_cold | met on the schematic |
+| Rectifier symmetry \|\|+v\| - \|-v\|\| for F-T = +-v, v from 10 to 250 mV, referred to the channel input (schematic) | at most 2 | 0.77264 | mV | ss_cold | met on the schematic |
+| Phase margin of the comparator's auto-zero follower loop (extracted) | at least 55 | 86.066 | deg | ss_cold | met on the schematic |
 | Bias generator start-up: from the supply at 90% to the bias current at half its typical value, for supply ramps of 0.1 and 100 us | at most 5 | 0.16789 | us | ss_cold ramp_us=0.1 | met on the schematic |
-| Residual comparator offset sigma after auto-zero, 30 mismatch samples (extracted) | at most 1 | 0.85953 | mV | tt, sigma of 30 samples | met on the schematic (stretch) |
+| Residual comparator offset sigma after auto-zero, 30 mismatch samples (extracted) | at most 1 | 0.43018 | mV | tt, sigma of 30 samples | met on the schematic (stretch) |
 | Final code within 1 LSB of the code that minimises \|F-T\|, +37 mV sensor offset, typical corner | at most 1 | 0 |  | tt offset_mv=37 | met on the schematic |
-| Final code within 1 LSB of the code that minimises \|F-T\|, sensor offsets -100, +37, +100 mV | at most 1 | 1 |  | tt offset_mv=-100 | met on the schematic |
+| Final code within 1 LSB of the code that minimises \|F-T\|, sensor offsets -100, +37, +100 mV | at most 1 | 1 |  | tt offset_mv=100 | met on the schematic |
 | Decisions taken until the search ends, sensor offsets -100, +37, +100 mV | at most 24 | 16 |  | ss_cold offset_mv=-100 | met on the schematic |
-| Average supply current during calibration, from the transient, typical corner | at most 200 | 143.61 | uA | tt offset_mv=37 | met on the schematic |
-| Lowest input of either comparator at its auto-zero end and at its strobe, over the calibration | at least 0.45 | 0.46695 | V | ss_cold offset_mv=100 | met on the schematic |
-| Highest input of either comparator at its auto-zero end and at its strobe, over the calibration | at most 0.75 | 0.71587 | V | ff_hot offset_mv=100 | met on the schematic |
+| Average supply current during calibration, from the transient, typical corner | at most 200 | 145.95 | uA | tt offset_mv=37 | met on the schematic |
+| Lowest input of either comparator at its auto-zero end and at its strobe, over the calibration | at least 0.45 | 0.47337 | V | ss_cold offset_mv=37 | met on the schematic |
+| Highest input of either comparator at its auto-zero end and at its strobe, over the calibration | at most 0.75 | 0.71641 | V | ff_hot offset_mv=100 | met on the schematic |
 | Model start-ups that end within 1 LSB of the code that minimises \|F-T\|, of 1000 with offsets uniform over +-120 mV; parameters from block runs at the same corner | at least 99 | 100 | % | tt | met on the schematic |
-| Model decision threshold against the transistors', worst absolute difference near the null and near 100 mV | at most 1 | 0.3937 | mV | tt | met on the schematic |
+| Model decision threshold against the transistors', worst absolute difference near the null and near 100 mV | at most 1 | 0.1573 | mV | tt | met on the schematic |
 | Failures of the self-checking search bench around the model | at most 0 | 0 |  | tt | met |
 | Output bits unknown after reset, in Icarus | at most 0 | 0 |  | tt | met |
 | Worst setup slack of the routed search logic at the slow and fast corners, 5% derate | at least 0 | 2.36 | ns | tt | met |
@@ -449,15 +449,17 @@ Figures of CI run of 2026-12-21 on commit 0d51a29, from `signoff run signoff/nev
 | Violations left by the detailed router | at most 0 | 0 |  | tt | met |
 | Decision cases near +-100 mV whose sgn_b, while Cb tracks, is not the sign of the "before" F - T | at most 0 | 0 |  | tt step_mv=3 | met on the schematic |
 | Wrong decisions of the first calibration after a 1 us supply ramp from 0 V, start 12 us after the supply's 90% point, changes of 6 mV in \|F-T\| | at most 0 | 0 |  | tt ramp_us=1 wait_us=12 | met on the schematic |
-| Settling after a 1 us supply ramp from 0 V, from the supply's 90% point: vcm, vr and the difference stage's output common mode to 2 mV (against the 12 us start wait) | at most 12 | 7.8385 | us | ss_cold ramp_us=1 wait_us=12 | met on the schematic |
+| Settling after a 1 us supply ramp from 0 V, from the supply's 90% point: vcm, vr and the difference stage's output common mode to 2 mV (against the 12 us start wait) | at most 12 | 7.8597 | us | ss_cold ramp_us=1 wait_us=12 | met on the schematic |
 | Spans where two switch drives that share a node are both on, drives from kit flip-flops | at most 0 | 0 |  | tt | met on the schematic |
 | Time a switch drive is on outside its half-phases (a fall may lag by 2 ns) | at most 0 | 0 | ns | tt | met on the schematic |
+| Trim node outside the span of the two codes' settled values at a one-code step of a calibration, codes from the co-simulated logic, 0.2 pF (project row) | at most 0.5 | 0.2778 | LSB | ff_hot | met on the schematic |
+| Trim node settling to 0.1 LSB after each one-code step of a calibration, codes from the co-simulated logic, 0.2 pF (block budget) | at most 50 | 30.06 | ns | ss_cold | met on the schematic |
 | Difference stage gain error \|G - 1\| over +-130 mV (block budget) | at most 10 | 5.43 | % | ff_hot | met on the schematic |
 | Least margin from triode of any stacked device of the difference stage, inputs at VDD/2 +- 70 mV (block budget) | at least 50 | 54.847 | mV | ff_hot | met on the schematic |
 | Least margin from triode of any stacked device of the difference stage, T at VDD/2 and F at VDD/2 +- 250 mV through the rectifier's swap (block budget) | at least 50 | 53.72 | mV | ss_cold | met on the schematic |
-| Difference stage output common mode against VDD/3 (block budget) | at most 20 | 2.501 | mV | ss_cold | met on the schematic |
-| Trim dac integral non-linearity (block budget) | at most 0.5 | 0.083087 | LSB | ff_hot | met on the schematic |
-| Trim dac settling to 0.1 LSB after a one-code step into 0.2 pF (block budget) | at most 50 | 37.6 | ns | ss_cold | met on the schematic |
+| Difference stage output common mode against VDD/3 (block budget) | at most 20 | 2.5009 | mV | ss_cold | met on the schematic |
+| Trim dac integral non-linearity (block budget) | at most 0.5 | 0.098918 | LSB | ff_hot | met on the schematic |
+| Trim dac settling to 0.1 LSB after a one-code step into 0.2 pF (block budget) | at most 50 | 40.2 | ns | ss_cold | met on the schematic |
 <!-- end figures -->
 
 The drawn comparator on its own (signoff/comparator.toml: DRC, LVS and extraction of its layout,
@@ -466,12 +468,15 @@ samples, the latch's share of it, the memory of its last decision, the planted l
 the planted fault of storage switches that never close, which the memory row must catch):
 
 <!-- begin comparator -->
-Figures of CI run of 2026-12-21 on commit 0d51a29, from `signoff run signoff/comparator.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
+Figures of CI run of 2026-12-22 on commit 261ca52, from `signoff run signoff/comparator.toml`. "Worst" is the worst value over the corners and samples of the row, at the corner named.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| Phase margin of the comparator's auto-zero follower loop (extracted) | at least 55 | 85.048 | deg | ss_cold | met |
-| Comparator threshold after auto-zero with ideal drives, nominal sample, inputs at vr + 11 mV (block budget for the systematic residual offset) | at least -0.3, at most 0.3 | 0.21875 | mV | tt | met |
+| Phase margin of the comparator's auto-zero follower loop (extracted) | at least 55 | 85.226 | deg | ss_cold | met |
+| Comparator threshold after auto-zero with ideal drives, nominal sample, inputs at vr + 11 mV (block budget for the systematic residual offset) | at least -0.3, at most 0.3 | -0.21875 | mV | ff_hot | met |
+| Comparator threshold after a decision high less that after a decision low (50 mV inputs), nominal sample, ideal drives | at least -0.25, at most 0.25 | 0.0625 | mV | ss_cold | met |
+| Comparator threshold after auto-zero with ideal drives, sigma of 30 mismatch samples, inputs at vr + 11 mV (block budget for the residual offset's spread) | at most 0.3 | 0.16076 | mV | tt, sigma of 30 samples | met |
+| The latch's own trip over the gain ahead of it (OTA and preamp through the output offset storage), sigma of 30 mismatch samples, ideal drives | at most 0.2 | 0.084619 | mV | tt, sigma of 30 samples | met |
 <!-- end comparator -->
 
 ## Decision margin against step size
