@@ -210,7 +210,7 @@ The tables above are written by `doc/results.py` from the output folder of a CI 
 about 176 times its mean decision run (54 s). Both configurations ended in SIGNOFF PASS: every row of
 signoff/nevtrim.toml was met and its three planted faults were caught, as were the comparator
 configuration's two (the layout fault and the storage switches that never close). The whole
-decision bench's 93 runs at 6 mV held at least 4.28, 4.09 and 3.22 mV of held margin at tt,
+decision bench's 90 mismatch runs at 6 mV held at least 4.28, 4.09 and 3.22 mV of held margin at tt,
 ss_cold and ff_hot. A single-threaded ngspice run slows down when every core is busy, by a varying
 amount, and CI's core-minutes count that too; machines here differ in speed by up to 2.6 times,
 which the multiple of the mean decision run does not. The project's budgets are 90 s for one
